@@ -1,0 +1,72 @@
+* haltrim-lna power-up calibration with the logic, then concurrent tones
+.include ../cells/haltrim_lna.spice
+.include ../cells/lna_core.spice
+.include ../cells/coil.spice
+.include ../cells/cascode_bias.spice
+.include ../cells/bias_dac.spice
+.include ../cells/replica.spice
+.include ../cells/comparator.spice
+.include include/cal_fsm_xspice.inc
+
+.param vdd=1.2
+.param ramp=0.5u release=1.5u tones=5u
+.param atone=20m
+
+* supplies ramp together, the bench's own logic on a third rail
+vddrf vdd_rf 0 pwl(0 0 {ramp} {vdd})
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vbench vdd_bench 0 pwl(0 0 {ramp} {vdd})
+
+* reference sink ramps with the supply
+vmiref iref iref_sink 0
+iiref iref_sink 0 pwl(0 0 {ramp} 500u)
+riref iref_sink 0 1meg
+
+* 10 mhz clock and reset through kit buffers
+vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_s clk_r 100
+xbclk clk clk_r vdd_bench 0 sg13g2_buf_1
+vrst rst_s 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+rrst rst_s rst_r 1k
+xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
+
+* logic
+xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done cal_fsm_xspice
+
+xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+
+* tones at 2.44 and 5.2 ghz and one at the notch, -30 dbm each
+vt1 src t1 sin(0 {atone} 2.44g {tones})
+vt2 t1 t2 sin(0 {atone} 5.2g {tones})
+vt3 t2 0 sin(0 {atone} 3.52g {tones})
+rsrc src rfin 50
+cpadi rfin 0 80f
+cpado rfout 0 80f
+rload rfout 0 50
+.ic v(vdd)=0 v(vdd_rf)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfout) v(src)
+tran 1n 5.1u 0 1n
+let time_s = time
+let i_m1 = -i(vddrf)
+let i_vdd = -i(vdd)
+let v_vdd = v(vdd)
+let v_vdd_rf = v(vdd_rf)
+let done = v(done)
+let iref_pin = v(iref)
+let i_iref = i(vmiref)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+let out = v(rfout)
+let src = v(src)
+wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0
+wrdata rf.dat out src
+.endc
+.end

@@ -1,0 +1,209 @@
+import argparse
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+from haltrim import ReductionError, wrdata
+from haltrim.noise import noise_figures
+from haltrim.settle import (code_from_bits, rising_edge, settle_time, tail_mean, value_at,
+                            whole_cycles, window_mean)
+from haltrim.sparams import sparam_figures, stability_figures
+from haltrim.tones import transducer_gain_db, two_tone
+
+RATIO = 16
+TOLERANCE = 0.01
+TAIL = 0.05
+PRECAL_WINDOW = 100e-9
+CODE_BITS = 6
+
+
+@contextmanager
+def _context(prefix):
+    try:
+        yield
+    except ReductionError as error:
+        raise ReductionError(f"{prefix}: {error}") from None
+
+
+def calibration_figures(folder, release, period):
+    table = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    time = table.scale
+    current = table.real("i_m1")
+    reference = table.real("i_iref")
+    supply = table.real("v_vdd")
+    if not time[0] <= release - PRECAL_WINDOW or not release < time[-1]:
+        raise ReductionError(f"cal.dat spans {time[0]:g} to {time[-1]:g} s, too short for release at {release:g} s")
+
+    # done is compared with half the supply at every point, as the supply ramps
+    done = table.real("done") - supply / 2
+    if value_at(time, done, release) > 0:
+        raise ReductionError("cal.dat: done is already high at reset release")
+    with _context("cal.dat: done"):
+        done_at = rising_edge(time, done, 0.0, after=release)
+
+    with _context("cal.dat: i_m1"):
+        final = tail_mean(time, current, TAIL)
+        settled = settle_time(time, current, final, TOLERANCE, enabled=done > 0, start=release)
+        precal = abs(window_mean(time, current, release - PRECAL_WINDOW, release))
+    with _context("cal.dat: i_iref"):
+        target = RATIO * abs(window_mean(time, reference, done_at - period, done_at))
+        precal_target = RATIO * abs(window_mean(time, reference, release - PRECAL_WINDOW, release))
+        if target == 0 or precal_target == 0:
+            raise ReductionError("the reference current is zero")
+
+    power = tail_mean(time, current * table.real("v_vdd_rf") + table.real("i_vdd") * supply, TAIL)
+    if power <= 0:
+        raise ReductionError(f"cal.dat: supply power {power * 1e3:.3g} mW is not positive (sign of i_vdd or i_m1?)")
+
+    bits = [table.real(f"code{bit}")[-1] for bit in reversed(range(CODE_BITS))]
+    with _context("cal.dat"):
+        code = code_from_bits(bits, supply[-1])
+    pin = table.real("iref_pin")
+    after = time > done_at
+    lowest = min(value_at(time, pin, done_at), float(pin[after].min()) if after.any() else math.inf)
+
+    return {
+        "settle_cycles": whole_cycles(settled - release, period),
+        "i_error_pct": 100 * abs(abs(final) / target - 1),
+        "precal_error_pct": 100 * abs(precal / precal_target - 1),
+        "power_mw": power * 1e3,
+        "code": code,
+        "iref_min_v": lowest,
+    }
+
+
+def gain_figures(folder, start, stop, f1, f2, fnotch):
+    table = wrdata.read(Path(folder) / "rf.dat", scale="time")
+    time, out, source = table.scale, table.real("out"), table.real("src")
+    with _context("rf.dat"):
+        gains = [transducer_gain_db(time, out, source, frequency, start, stop) for frequency in (f1, f2, fnotch)]
+    return {
+        "gain_2g44_db": gains[0],
+        "gain_5g2_db": gains[1],
+        "gain_min_db": min(gains[:2]),
+        "notch_rejection_db": min(gains[:2]) - gains[2],
+    }
+
+
+def linearity_figures(folder, start, stop, f1, f2, pin_low, pin_high):
+    if not pin_high > pin_low:
+        raise ReductionError(f"--pin-hi-dbm {pin_high:g} must exceed --pin-lo-dbm {pin_low:g}")
+    results = []
+    for name, pin in (("lin_lo.dat", pin_low), ("lin_hi.dat", pin_high)):
+        table = wrdata.read(Path(folder) / name, scale="time")
+        with _context(name):
+            results.append(two_tone(table.scale, table.real("out"), table.real("src"), f1, f2, start, stop, pin))
+    low, high = results
+    return {
+        "iip3_2g44_dbm": low["iip3_dbm"],
+        "iip3_hi_dbm": high["iip3_dbm"],
+        "im3_slope": (high["im3_dbm"] - low["im3_dbm"]) / (pin_high - pin_low),
+    }
+
+
+def _sparam(args):
+    return sparam_figures(args.dir)
+
+
+def _stability(args):
+    return stability_figures(args.dir)
+
+
+def _noise(args):
+    return noise_figures(args.dir, args.source_resistance, not args.noiseless_source)
+
+
+def _calibration(args):
+    return calibration_figures(args.dir, args.release, args.period)
+
+
+def _function(args):
+    figures = calibration_figures(args.dir, args.release, args.period)
+    figures.update(gain_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2, args.fnotch))
+    return figures
+
+
+def _linearity(args):
+    return linearity_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2,
+                             args.pin_lo_dbm, args.pin_hi_dbm)
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def _parser():
+    parser = _Parser(prog="python3 -m haltrim.post")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    def bench(name, action, summary):
+        sub = benches.add_parser(name, help=summary)
+        sub.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+        sub.set_defaults(action=action)
+        return sub
+
+    bench("sparam", _sparam, "S21, S11 and S22 at both bands from sp.dat")
+    bench("stability", _stability, "K, mu and |D| over the 128 stab_cCC_hH.dat states")
+    noise = bench("noise", _noise, "noise figure at both bands from noise.dat")
+    noise.add_argument("--source-resistance", type=float, default=50.0, metavar="OHM")
+    noise.add_argument("--noiseless-source", action="store_true",
+                       help="the source resistor was noiseless in .noise")
+
+    calibration = bench("calibration", _calibration, "calibration figures from cal.dat")
+    function = bench("function", _function, "calibration figures from cal.dat and gains from rf.dat")
+    for sub in (calibration, function):
+        sub.add_argument("--release", type=float, required=True, metavar="S", help="reset release time")
+        sub.add_argument("--period", type=float, default=100e-9, metavar="S", help="clock period")
+    function.add_argument("--f1", type=float, default=2.44e9, metavar="HZ")
+    function.add_argument("--f2", type=float, default=5.2e9, metavar="HZ")
+    function.add_argument("--fnotch", type=float, default=3.52e9, metavar="HZ")
+
+    linearity = bench("linearity", _linearity, "IIP3 from lin_lo.dat and lin_hi.dat")
+    linearity.add_argument("--f1", type=float, default=2.42e9, metavar="HZ")
+    linearity.add_argument("--f2", type=float, default=2.46e9, metavar="HZ")
+    linearity.add_argument("--pin-lo-dbm", type=float, required=True, metavar="DBM")
+    linearity.add_argument("--pin-hi-dbm", type=float, required=True, metavar="DBM")
+
+    for sub in (function, linearity):
+        sub.add_argument("--tones-from", type=float, required=True, metavar="S")
+        sub.add_argument("--tones-to", type=float, required=True, metavar="S")
+    return parser
+
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.7g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    prefix = f"haltrim.post {args.bench}"
+    if args.dir is None:
+        args.dir = os.environ.get("SIGNOFF_DIR")
+    if not args.dir:
+        print(f"{prefix}: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 2
+    if not Path(args.dir).is_dir():
+        print(f"{prefix}: run folder {args.dir} does not exist", file=sys.stderr)
+        return 2
+
+    try:
+        figures = args.action(args)
+        lines = []
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise ReductionError(f"{name} is not a finite number ({value})")
+            lines.append(f"{name} = {format_figure(value)}")
+    except ReductionError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

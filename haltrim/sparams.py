@@ -1,0 +1,162 @@
+from pathlib import Path
+
+import numpy as np
+
+from haltrim import ReductionError, wrdata
+
+PORTS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+BANDS = ((2.44e9, "2g44"), (5.2e9, "5g2"))
+CODES = 64
+HALVES = 2
+
+# relative slack on band edges, for rounding in the written frequencies
+EDGE = 1e-6
+
+
+def at_frequency(frequency, values, target):
+    """Value at target, interpolated linearly between the two nearest points."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if len(frequency) == 0:
+        raise ReductionError("empty sweep")
+    if (np.diff(frequency) <= 0).any():
+        raise ReductionError("the frequency sweep is not strictly increasing")
+    low, high = frequency[0], frequency[-1]
+    if target < low * (1 - EDGE) or target > high * (1 + EDGE):
+        raise ReductionError(f"{target:g} Hz lies outside the sweep {low:g} to {high:g} Hz")
+    if target <= low:
+        return values[0]
+    if target >= high:
+        return values[-1]
+    upper = int(np.searchsorted(frequency, target))
+    if frequency[upper] == target:
+        return values[upper]
+    lower = upper - 1
+    weight = (target - frequency[lower]) / (frequency[upper] - frequency[lower])
+    return values[lower] + weight * (values[upper] - values[lower])
+
+
+def db(value):
+    magnitude = np.abs(value)
+    if np.any(magnitude == 0):
+        raise ReductionError("zero magnitude has no value in dB")
+    return 20 * np.log10(magnitude)
+
+
+def determinant(s11, s12, s21, s22):
+    return s11 * s22 - s12 * s21
+
+
+def rollett_k(s11, s12, s21, s22):
+    s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))
+    delta = determinant(s11, s12, s21, s22)
+    numerator = 1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2
+    coupling = 2 * abs(s12 * s21)
+
+    # a unilateral point has K = +inf, which is kept, while 0/0 is refused below
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = numerator / coupling
+    if np.isnan(k).any():
+        raise ReductionError("K is undefined where S12 S21 and the numerator are both zero")
+    return k
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    s11, s12, s21, s22 = (np.asarray(s, dtype=complex) for s in (s11, s12, s21, s22))
+    delta = determinant(s11, s12, s21, s22)
+    denominator = abs(s22 - delta * np.conj(s11)) + abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - abs(s11) ** 2) / denominator
+    if np.isnan(mu).any():
+        raise ReductionError("mu is undefined where its numerator and denominator are both zero")
+    return mu
+
+
+def read_sparams(path):
+    table = wrdata.read(path, scale="frequency")
+    frequency = table.scale
+    if len(frequency) > 1 and (np.diff(frequency) <= 0).any():
+        raise ReductionError(f"{Path(path).name}: the frequency sweep is not strictly increasing")
+    return frequency, {name: table.complex(name) for name in PORTS}
+
+
+def _require_span(path, frequency, start, stop):
+    if frequency[0] > start * (1 + EDGE) or frequency[-1] < stop * (1 - EDGE):
+        raise ReductionError(
+            f"{Path(path).name} sweeps {frequency[0]:g} to {frequency[-1]:g} Hz, "
+            f"which does not cover {start:g} to {stop:g} Hz")
+
+
+def _in_band(path, frequency, start, stop):
+    band = (frequency >= start * (1 - EDGE)) & (frequency <= stop * (1 + EDGE))
+    if not band.any():
+        raise ReductionError(f"{Path(path).name} has no point from {start:g} to {stop:g} Hz")
+    return band
+
+
+def least_k(path, start=0.1e9, stop=12e9):
+    """Least Rollett K of one S-parameter file between start and stop, and its frequency."""
+    frequency, s = read_sparams(path)
+    _require_span(path, frequency, start, stop)
+    band = _in_band(path, frequency, start, stop)
+    k = rollett_k(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])[band]
+    index = int(np.argmin(k))
+    return float(k[index]), float(frequency[band][index])
+
+
+def sparam_figures(folder):
+    path = Path(folder) / "sp.dat"
+    frequency, s = read_sparams(path)
+    figures = {}
+    for port, name in (("s_2_1", "s21"), ("s_1_1", "s11"), ("s_2_2", "s22")):
+        for target, label in BANDS:
+            try:
+                figures[f"{name}_{label}_db"] = float(db(at_frequency(frequency, s[port], target)))
+            except ReductionError as error:
+                raise ReductionError(f"{path.name}: {name} at {target:g} Hz: {error}") from None
+    return figures
+
+
+def state_name(code, half):
+    return f"stab_c{code:02d}_h{half}.dat"
+
+
+def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
+    folder = Path(folder)
+    states = [(code, half) for code in range(CODES) for half in range(HALVES)]
+    missing = [state_name(code, half) for code, half in states
+               if not (folder / state_name(code, half)).is_file()]
+    if missing:
+        shown = " ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
+        raise ReductionError(f"{len(missing)} of {len(states)} stability states are missing: {shown}")
+
+    worst = None
+    k_wide = np.inf
+    mu_min = np.inf
+    delta_max = 0.0
+    for code, half in states:
+        path = folder / state_name(code, half)
+        frequency, s = read_sparams(path)
+        _require_span(path, frequency, start, wide_stop)
+        k = rollett_k(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+
+        band = _in_band(path, frequency, start, stop)
+        index = int(np.argmin(np.where(band, k, np.inf)))
+        if worst is None or k[index] < worst[0]:
+            worst = (float(k[index]), code, half, float(frequency[index]))
+
+        k_wide = min(k_wide, float(k[_in_band(path, frequency, start, wide_stop)].min()))
+        mu = edwards_sinsky_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+        mu_min = min(mu_min, float(mu.min()))
+        delta = abs(determinant(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"]))
+        delta_max = max(delta_max, float(delta.max()))
+
+    return {
+        "k_min": worst[0],
+        "k_min_20g": k_wide,
+        "mu_min": mu_min,
+        "delta_max": delta_max,
+        "worst_code": worst[1],
+        "worst_half": worst[2],
+        "worst_freq_ghz": worst[3] / 1e9,
+    }
