@@ -9,6 +9,7 @@ from haltrim import ReductionError, wrdata
 from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, tail_mean, value_at,
                             whole_cycles, window_mean)
+from haltrim.loop import loop_figures
 from haltrim.sparams import sparam_figures, stability_figures
 from haltrim.tones import transducer_gain_db, two_tone
 
@@ -27,8 +28,13 @@ def _context(prefix):
         raise ReductionError(f"{prefix}: {error}") from None
 
 
-def calibration_figures(folder, release, period):
+def calibration_figures(folder, release, period, until=None):
     table = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    if until is not None:
+        kept = table.scale <= until
+        if kept.sum() < 2:
+            raise ReductionError(f"cal.dat has no samples before --until {until:g} s")
+        table = wrdata.Table(table.path, {name: values[kept] for name, values in table.columns.items()})
     time = table.scale
     current = table.real("i_m1")
     reference = table.real("i_iref")
@@ -70,6 +76,7 @@ def calibration_figures(folder, release, period):
         "precal_error_pct": 100 * abs(precal / precal_target - 1),
         "power_mw": power * 1e3,
         "code": code,
+        "code_margin": min(code, 2 ** CODE_BITS - 1 - code),
         "iref_min_v": lowest,
     }
 
@@ -108,7 +115,9 @@ def _sparam(args):
 
 
 def _stability(args):
-    return stability_figures(args.dir)
+    figures = stability_figures(args.dir)
+    figures.update(loop_figures(args.dir))
+    return figures
 
 
 def _noise(args):
@@ -116,11 +125,11 @@ def _noise(args):
 
 
 def _calibration(args):
-    return calibration_figures(args.dir, args.release, args.period)
+    return calibration_figures(args.dir, args.release, args.period, args.until)
 
 
 def _function(args):
-    figures = calibration_figures(args.dir, args.release, args.period)
+    figures = calibration_figures(args.dir, args.release, args.period, args.until)
     figures.update(gain_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2, args.fnotch))
     return figures
 
@@ -157,6 +166,7 @@ def _parser():
     for sub in (calibration, function):
         sub.add_argument("--release", type=float, required=True, metavar="S", help="reset release time")
         sub.add_argument("--period", type=float, default=100e-9, metavar="S", help="clock period")
+        sub.add_argument("--until", type=float, metavar="S", help="end of the calibration record (default: all)")
     function.add_argument("--f1", type=float, default=2.44e9, metavar="HZ")
     function.add_argument("--f2", type=float, default=5.2e9, metavar="HZ")
     function.add_argument("--fnotch", type=float, default=3.52e9, metavar="HZ")

@@ -91,14 +91,20 @@ def test_unknown_bench():
     assert_fails(post("spice"), "invalid choice")
 
 
+LOOP = {"frequency": np.linspace(0.1e9, 40e9, 5), "zd1": np.full(5, 50 + 0j)}
+
+
 def test_stability(tmp_path):
     text = (CASES / "reduce_sp_flat.dat").read_text().replace("6.00000000e+09", "2.00000000e+10")
     for code in range(64):
         for half in range(2):
             (tmp_path / f"stab_c{code:02d}_h{half}.dat").write_text(text)
+            wrdata.write(tmp_path / f"loop_c{code:02d}_h{half}.dat", LOOP)
     figures = figures_of(post("stability", folder=tmp_path))
     assert list(figures) == ["k_min", "k_min_20g", "mu_min", "delta_max", "worst_code", "worst_half",
-                             "worst_freq_ghz"]
+                             "worst_freq_ghz", "loop_g_min_ms", "loop_worst_code", "loop_worst_half",
+                             "loop_worst_freq_ghz"]
+    assert figures["loop_g_min_ms"] == pytest.approx(20.0)
     # S11 = 0.2, S22 = 0.1, S21 = 2.5, S12 = 0.05 everywhere
     k = (1 - 0.04 - 0.01 + (0.02 - 0.125) ** 2) / (2 * 0.125)
     assert figures["k_min"] == pytest.approx(k, abs=1e-6)
@@ -154,6 +160,7 @@ CAL_FIGURES = {
     "precal_error_pct": 5.0,
     "power_mw": 12.144,
     "code": 45,
+    "code_margin": 18,
     "iref_min_v": 0.35,
 }
 
@@ -268,3 +275,13 @@ def test_linearity_missing_level(tmp_path):
     write_two_tone(tmp_path / "lin_lo.dat", -30.0)
     args = ["--tones-from", "15e-9", "--tones-to", "65e-9", "--pin-lo-dbm", "-30", "--pin-hi-dbm", "-20"]
     assert_fails(post("linearity", *args, folder=tmp_path), "lin_hi.dat is missing")
+
+
+def test_calibration_until_cuts_the_record(tmp_path):
+    write_cal(tmp_path, ((3600, 0.45), (4200, 0.35)))
+    table = wrdata.read(tmp_path / "cal.dat", scale="time")
+    stop = table.scale[-1]
+    whole = figures_of(post("calibration", *cal_args(tmp_path)))
+    cut = figures_of(post("calibration", *cal_args(tmp_path), "--until", str(stop)))
+    assert cut == pytest.approx(whole, abs=1e-9)
+    assert_fails(post("calibration", *cal_args(tmp_path), "--until", str(table.scale[0] / 2 - 1)), "--until")

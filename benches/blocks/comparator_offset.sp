@@ -35,39 +35,68 @@ save v(cmp) v(irep) v(xdut.nref)
 set half = 0.6
 set low = -20e-6
 set high = 20e-6
+set failed = 0
+set decision = -1
 
-* both ends of the range must decide opposite ways
-alterparam delta = $low
-reset
-tran 0.2n 240n
-meas tran c_low FIND v(cmp) AT=235n
-let low_is_zero = c_low lt $half
-set low_is_zero = $&low_is_zero
-alterparam delta = $high
-reset
-tran 0.2n 240n
-meas tran c_high FIND v(cmp) AT=235n
-let bracket_ok = $low_is_zero and (c_high gt $half)
-echo trip_bracketed = $&bracket_ok
-
-* vectors die with each plot, so the search state lives in variables
-let k = 0
-set k = 0
-while $k < 12
-  let mid = ($low + $high)/2
-  set mid = $&mid
-  alterparam delta = $mid
-  reset
-  tran 0.2n 240n
-  meas tran c_mid FIND v(cmp) AT=235n
-  if c_mid gt $half
-    set high = $mid
-  else
-    set low = $mid
+* the search state lives in variables, because vectors die with each plot
+* a run that stops short is repeated once with trapezoidal integration
+let step = 0
+set step = 0
+while $step < 14
+  if $step eq 0
+    set delta = $low
   end
-  let k = $k + 1
-  set k = $&k
+  if $step eq 1
+    set delta = $high
+  end
+  if $step gt 1
+    let mid = ($low + $high)/2
+    set delta = $&mid
+  end
+  alterparam delta = $delta
+  let attempt = 0
+  set attempt = 0
+  set decision = -1
+  while $attempt < 2
+    reset
+    if $attempt eq 1
+      option method=trap
+    end
+    tran 0.2n 240n
+    let t_last = time[length(time)-1]
+    if t_last ge 239e-9
+      meas tran c_end FIND v(cmp) AT=235n
+      let decision = c_end gt $half
+      set decision = $&decision
+      break
+    end
+    let attempt = $attempt + 1
+    set attempt = $&attempt
+  end
+  option method=gear
+  if $decision lt 0
+    set failed = 1
+  end
+  if $step eq 0
+    set decision_low = $decision
+  end
+  if $step eq 1
+    set decision_high = $decision
+  end
+  if $step gt 1
+    if $decision gt 0
+      set high = $delta
+    else
+      set low = $delta
+    end
+  end
+  let step = $step + 1
+  set step = $&step
 end
+
+let bracketed = ($decision_low eq 0) and ($decision_high eq 1)
+echo trip_bracketed = $&bracketed
+echo trip_search_failed = $failed
 
 let trip = ($low + $high)/2
 set trip = $&trip
@@ -75,6 +104,7 @@ alterparam delta = $trip
 reset
 tran 0.2n 240n
 let input_difference = v(xdut.nref) - v(irep)
+let trip_diff = 1
 meas tran trip_diff FIND input_difference AT=195n
 let trip_ua = $trip*1e6
 let trip_pct = $trip/500e-6*100
