@@ -34,7 +34,7 @@ xmd2 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd3 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd4 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 * same source resistor as the sensing replica
-xrsd sd vss vss rsil w=8u l=2.2u b=0
+xrsd sd vss vss rsil w=10u l=1.84u b=0 ; 2.2 ohm
 
 * cd and rb
 xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode's 1/gm

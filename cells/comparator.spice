@@ -51,11 +51,11 @@ xma1 pre_a irep tail vss sg13_lv_nmos w=20u l=2u ng=4 ; 80 um^2 a side for 0.6 m
 xma2 pre_a irep tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmb1 pre_b nref tail vss sg13_lv_nmos w=20u l=2u ng=4
 xmb2 pre_b nref tail vss sg13_lv_nmos w=20u l=2u ng=4
-xra vdd pre_a vss rppd w=1u l=57u b=0 ; 15 kohm for 0.3 V drop and gain 5
-xrb vdd pre_b vss rppd w=1u l=57u b=0
-* kickback caps, 0.7 pf each, return to en_b so that no gate current flows once calibration ends
-xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=5u ng=2
-xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=5u ng=2
+xra vdd pre_a vss rppd w=1u l=76u b=0 ; 20 kohm, 0.4 V drop for a gain of 6
+xrb vdd pre_b vss rppd w=1u l=76u b=0
+* kickback caps, 1 pf each, return to en_b so that no gate current flows once calibration ends
+xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=7u ng=2
+xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=7u ng=2
 
 * latch clock
 xc1 strobe_b strobe cal_en vdd vss comparator_nand2
@@ -63,10 +63,10 @@ xc2 clk strobe_b vdd vss comparator_inv wn=2u wp=4u ; drives the latch tail and 
 
 * strongarm latch
 xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xl1 xa pre_a ltail vss sg13_lv_nmos w=12u l=1u ng=4 ; 12 um^2 keeps its offset at 0.3 mV behind the preamp
-xl2 xb pre_b ltail vss sg13_lv_nmos w=12u l=1u ng=4
-xl3 out_a out_b xa vss sg13_lv_nmos w=2u l=0.3u ng=1
-xl4 out_b out_a xb vss sg13_lv_nmos w=2u l=0.3u ng=1
+xl1 xa pre_a ltail vss sg13_lv_nmos w=20u l=1u ng=4 ; 20 um^2 for 0.3 mV behind the preamp
+xl2 xb pre_b ltail vss sg13_lv_nmos w=20u l=1u ng=4
+xl3 out_a out_b xa vss sg13_lv_nmos w=4u l=1u ng=1 ; 4 um^2, the largest latch offset term
+xl4 out_b out_a xb vss sg13_lv_nmos w=4u l=1u ng=1
 xl5 out_a out_b vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
 xl6 out_b out_a vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
 xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

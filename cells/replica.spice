@@ -8,16 +8,17 @@ xmr3 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmr4 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 
 * 16 x the dc resistance of ls and its source wiring
-xrs sr vss vss rsil w=8u l=2.2u b=0
+xrs sr vss vss rsil w=10u l=1.84u b=0 ; 2.2 ohm
 
-* cascode, four m2 fingers of 5.75 um x 0.13 um
-xmc1 dc vg2 dr vss sg13_lv_nmos w=5.75u l=0.13u ng=1
-xmc2 dc vg2 dr vss sg13_lv_nmos w=5.75u l=0.13u ng=1
-xmc3 dc vg2 dr vss sg13_lv_nmos w=5.75u l=0.13u ng=1
-xmc4 dc vg2 dr vss sg13_lv_nmos w=5.75u l=0.13u ng=1
+* cascode, four m2 fingers of 6.4 um x 0.13 um
+xmc1 dc vg2 dr vss sg13_lv_nmos w=6.4u l=0.13u ng=1
+xmc2 dc vg2 dr vss sg13_lv_nmos w=6.4u l=0.13u ng=1
+xmc3 dc vg2 dr vss sg13_lv_nmos w=6.4u l=0.13u ng=1
+xmc4 dc vg2 dr vss sg13_lv_nmos w=6.4u l=0.13u ng=1
 
 * enable, pmos since irep sits near vdd
-xsw irep en_n dc vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* 96 um keeps its drop under 0.1 V at ss_cold, where vsg is only 0.8 V
+xsw irep en_n dc vdd sg13_lv_pmos w=96u l=0.13u ng=12
 
 xw1 dr vss cparasitic c=3f
 xw2 dc vss cparasitic c=3f

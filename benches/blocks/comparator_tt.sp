@@ -37,7 +37,7 @@ xdut irep iref cal_en strobe cmp vdd_cmp 0 comparator
 xload cmp_buf cmp vdd 0 sg13g2_buf_1
 
 .control
-save v(vdd) v(cal_en) v(strobe) v(cmp) v(iref) v(irep) v(xdut.nref) v(xdut.shunt_on) v(xdut.series_off) i(vmeas)
+save v(vdd) v(cal_en) v(strobe) v(cmp) v(iref) v(irep) v(xdut.nref) v(xdut.shunt_on) v(xdut.series_off) i(vmeas) @n.xdut.xsh.nsg13_lv_nmos[ids]
 tran 0.1n 2600n
 
 * every figure starts at a failing value, because a measure that fails keeps it
@@ -116,10 +116,12 @@ let iref_min = -999
 let iref_on = -999
 let idle = 1
 let cal_current = 1
+let shunt_leak = 1
 meas tran iref_min MIN v(iref) FROM=1800n TO=2600n
 meas tran iref_on AVG v(iref) FROM=1000n TO=1100n
 meas tran idle AVG i(vmeas) FROM=2300n TO=2600n
 meas tran cal_current AVG i(vmeas) FROM=1000n TO=1100n
+meas tran shunt_leak AVG @n.xdut.xsh.nsg13_lv_nmos[ids] FROM=1000n TO=1100n
 
 * window measures past the end of a short run read 0 instead of failing
 if run_complete eq 0
@@ -127,6 +129,7 @@ if run_complete eq 0
   let iref_on = -999
   let idle = 1
   let cal_current = 1
+  let shunt_leak = 1
 end
 echo iref_min_after_off_v = $&iref_min
 echo iref_pin_cal_v = $&iref_on
@@ -134,6 +137,8 @@ let idle_ua = idle*1e6
 echo idle_current_ua = $&idle_ua
 let cal_ua = cal_current*1e6
 echo calibration_current_ua = $&cal_ua
+let shunt_leak_ua = shunt_leak*1e6
+echo shunt_leak_ua = $&shunt_leak_ua
 .endc
 
 .end
