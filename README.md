@@ -1,0 +1,123 @@
+# haltrim-lna
+
+haltrim-lna is a concurrent dual-band low-noise amplifier for 2.4 GHz and
+5.2 GHz WLAN on IHP SG13G2, built from sg13_lv devices on one 1.2 V supply. The
+core is an inductively degenerated cascode whose common-gate device M2 has a
+coil L3 in its gate, which raises its effective transconductance by
+1/(1 - w^2 L3 Cgs2). Dual-band input and output networks match both bands at
+once and place a notch between them. At power-up a 6-bit successive
+approximation loop sets the drain current of the input device M1 to 16 times a
+reference current (8 mA for 500 uA), so that the gain holds over process,
+supply and temperature.
+
+Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
+(see Sign-off below).
+
+## Block diagram
+
+```
+ rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS (vdd - VSG)/R reference,
+                                              M1 -- Ls -- vss            base + 6 binary + half-LSB cells,
+                                              M2 (gate: L3, C3, R2)      diode replica of M1 (1:16), CD, RB
+ rfout <- output network (dual band, notch) <- M2 drain       cascode_bias: rppd divider -> VG2
+
+ VG1, VG2 -> replica (1:16 of M1 and M2, enable switch) -> irep -> comparator <- iref (500 uA sink)
+              comparator: rppd loads, NMOS preamp, StrongARM latch, SR latch -> cmp
+ cal_fsm (SystemVerilog SAR, 10 MHz) -> code[5:0], half, cal_en, strobe -> kit buffers -> bias_dac, replica, comparator
+```
+
+## Results at the typical corner
+
+Every figure below comes from the schematic (transistors, the kit's rppd, rhigh,
+rsil and cap_cmim devices, estimated wire loads and the lumped Q = 10 coil model),
+simulated by `signoff sim signoff/lna.toml BENCH --corner tt` at tt (1.2 V,
+27 C). Nothing is drawn or extracted yet, and no figure comes from a model.
+
+RESULTS_TABLE
+
+## Fresh machine
+
+The PDK must be in `$PDK_ROOT/ihp-sg13g2`, with ngspice 45 (OSDI and d_cosim),
+Icarus Verilog and `signoff` on the path. Python needs numpy and pytest
+(`python3 -m pip install numpy pytest`).
+
+| Command | What it does |
+|---|---|
+| `make function` | builds the logic and runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
+| `make test` | builds the logic and runs the tests of the reductions, the logic's d_cosim link and the bench decks |
+
+`make gmid` writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into
+build/gmid from the kit's models, and `python3 tools/finger_length.py build/gmid`
+prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
+
+## Sign-off
+
+`signoff` is a tool the project needs. It judges what the project builds and
+builds nothing itself. `signoff run signoff/lna.toml` runs every bench at every
+corner of the specification, with the mismatch samples where a row asks for
+them, and holds each figure to its limit. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in signoff/pending, which CI prints after every run. CI fails
+on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+CPU_TABLE
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC |
+| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls, M2 (64 fingers of 6.4 um by 0.13 um), L3, C3, R2, the input and output networks with their notches, DC blocks |
+| cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.95 vdd |
+| bias_dac | cells/bias_dac.spice | PMOS reference, base cell (28 units), binary cells (1 to 32 units), half-LSB cell, diode replica of M1 with 16 times Ls's DC resistance in rsil, CD, RB |
+| replica | cells/replica.spice | four M1 fingers, 16 times Ls's DC resistance in rsil, four M2 fingers at VG2, PMOS enable switch |
+| comparator | cells/comparator.spice | matched rppd loads, iref steering, resistor-loaded NMOS preamp, StrongARM latch, SR latch |
+| haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them |
+| cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, 33 cycles from reset release to done |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd_rf | supply | 1.08 to 1.32 V | LNA core only, so its current is M1's |
+| vdd | supply | same as vdd_rf | bias, replica, comparator, logic cells |
+| vss | ground | 0 | substrate and return |
+| rfin | input | 50 ohm, AC coupled | RF input |
+| rfout | output | 50 ohm, AC coupled | RF output |
+| iref | input | 500 uA sink | calibration reference, held at vss while cal_en is low |
+| code5 to code0, half, cal_en, strobe | input | CMOS | from cal_fsm |
+| cmp | output | CMOS | high when the replica current exceeds iref |
+
+## Benches
+
+| Bench | Deck | Reduction | Figures |
+|---|---|---|---|
+| sparam | benches/sparam.sp | `python3 -m haltrim.post sparam` | s21, s11 and s22 at 2.44 and 5.2 GHz after a trim search on the preamp's DC sign |
+| noise | benches/noise.sp | `python3 -m haltrim.post noise --noiseless-source` | nf at both bands, from .noise, referred to T0 = 290 K |
+| stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states, least conductance at M2's source where its susceptance crosses zero, to 40 GHz |
+| function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage |
+| calibration | benches/calibration.sp | `python3 -m haltrim.post calibration ...` | current error before and after calibration, for the mismatch samples |
+| linearity | benches/linearity.sp | `python3 -m haltrim.post linearity ...` | IIP3 near 2.44 GHz from two input levels |
+
+The noise bench holds its source and load resistors noiseless, and the
+reduction adds the source's noise at 290 K. In this ngspice a resistor's own
+`temp` parameter did not hold its noise at 290 K, so the definition of the
+noise figure is kept in the reduction. ngspice has no periodic noise analysis,
+so no noise figure here covers the clocked parts, which are off after
+calibration.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block |
+| rtl/ | cal_fsm and its d_cosim wrapper |
+| benches/ | the sign-off decks, benches/include/ the XSPICE link to cal_fsm, benches/blocks/ block testbenches run by hand |
+| haltrim/ | reductions of the decks' wrdata output |
+| tools/ | gm/ID tables and the finger-length comparison |
+| tests/ | tests of the reductions and the d_cosim link, with inputs in tests/cases/ |
+| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| doc/ | design review table and design notes |
+
+pytest and numpy come from PyPI. Nothing else is installed beyond the tools
+listed under Fresh machine.

@@ -1,0 +1,16 @@
+# K below 1 at the highest codes
+
+The stability bench at tt found K = 0.32 at 12 GHz at code 63 (about 14 mA),
+while the typical code (8 mA) had K = 1.6. The least mu fell to 0.989 near
+13 GHz.
+
+Cause: with M2 widened to 64 fingers of 6.4 um, L3 = 0.31 nH resonated with
+Cgs2 near 12.7 GHz. Close to that resonance the cascode's input resistance
+turns negative, and more so as the current, and with it gm2, rises with the
+code. The core had been tuned at the typical current only.
+
+Fix: L3 is 0.2 nH, which puts the resonance near 16 GHz. At code 63 K is 1.46
+at tt and 1.24 at ff_cold, and the least conductance at M2's source where its
+susceptance crosses zero stays above 25 mS up to 40 GHz. The gain at 5.2 GHz
+fell by about 0.2 dB. A damping resistor in series with L3 was tried as well,
+and was dropped because it cost more input match than it gained in K.
