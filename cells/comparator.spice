@@ -47,15 +47,15 @@ xbo nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; ties the mirror off
 * preamp
 xt1 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; two units for 40 uA
 xt2 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1
-xma1 pre_a irep tail vss sg13_lv_nmos w=20u l=2u ng=4 ; 80 um^2 a side for 0.6 mV sigma, gm/id 17
-xma2 pre_a irep tail vss sg13_lv_nmos w=20u l=2u ng=4
-xmb1 pre_b nref tail vss sg13_lv_nmos w=20u l=2u ng=4
-xmb2 pre_b nref tail vss sg13_lv_nmos w=20u l=2u ng=4
+xma1 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6 ; 120 um^2 a side for 0.5 mV sigma, gm/id 18
+xma2 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6
+xmb1 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
+xmb2 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
 xra vdd pre_a vss rppd w=1u l=76u b=0 ; 20 kohm, 0.4 V drop for a gain of 6
 xrb vdd pre_b vss rppd w=1u l=76u b=0
-* kickback caps, 1 pf each, return to en_b so that no gate current flows once calibration ends
-xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=7u ng=2
-xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=7u ng=2
+* kickback caps, 1.5 pf each, return to en_b so that no gate current flows once calibration ends
+xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=10u ng=2
+xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=10u ng=2
 
 * latch clock
 xc1 strobe_b strobe cal_en vdd vss comparator_nand2
@@ -63,20 +63,20 @@ xc2 clk strobe_b vdd vss comparator_inv wn=2u wp=4u ; drives the latch tail and 
 
 * strongarm latch
 xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xl1 xa pre_a ltail vss sg13_lv_nmos w=20u l=1u ng=4 ; 20 um^2 for 0.3 mV behind the preamp
-xl2 xb pre_b ltail vss sg13_lv_nmos w=20u l=1u ng=4
-xl3 out_a out_b xa vss sg13_lv_nmos w=4u l=1u ng=1 ; 4 um^2, the largest latch offset term
-xl4 out_b out_a xb vss sg13_lv_nmos w=4u l=1u ng=1
-xl5 out_a out_b vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
-xl6 out_b out_a vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1
+xl1 xa pre_a ltail vss sg13_lv_nmos w=30u l=1u ng=6 ; 30 um^2 for 0.25 mV behind the preamp
+xl2 xb pre_b ltail vss sg13_lv_nmos w=30u l=1u ng=6
+xl3 out_a out_b xa vss sg13_lv_nmos w=8u l=1u ng=2 ; 8 um^2, the largest latch offset term
+xl4 out_b out_a xb vss sg13_lv_nmos w=8u l=1u ng=2
+xl5 out_a out_b vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 2 um^2
+xl6 out_b out_a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr2 out_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr4 xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * output buffers
-xba1 da out_a vdd vss comparator_inv ; keeps the hold latch state off the regenerating nodes
-xbb1 db out_b vdd vss comparator_inv
+xba1 da out_a vdd vss comparator_inv wn=1u wp=2u ; keeps the hold latch state off the regenerating nodes
+xbb1 db out_b vdd vss comparator_inv wn=1u wp=2u
 xba2 sa_b da vdd vss comparator_inv
 xbb2 sb_b db vdd vss comparator_inv
 

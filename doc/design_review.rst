@@ -82,6 +82,7 @@ entry says otherwise.
      - The stability bench also sweeps the driving-point admittance at M2's
        source from 0.1 to 40 GHz at every code and half state. Its least
        conductance where the susceptance crosses zero is a row of its own.
+       L3 is 0.2 nH, which puts its resonance with Cgs2 near 16 GHz.
      - stability (``cascode_loop`` row)
    * - R2
      - K above 1 alone passes a two-port whose port resistances are both
@@ -94,6 +95,10 @@ entry says otherwise.
      - The DAC reference follows vdd, so a supply or temperature change after
        calibration moves M1's current with no new calibration.
      - high
-     - Not fixed yet. It needs a supply-independent DAC reference and a bench
-       that calibrates at one end of the ranges and measures at the other.
+     - Not fixed yet. A DC run of the whole bias chain at tt confirmed it:
+       calibrated at 1.32 V (code 13), M1 falls to 5.3 mA at 1.08 V, and
+       calibrated at 1.08 V (code 37), it rises to 12.0 mA at 1.32 V. Between
+       -40 C and 85 C the move is about 5 percent. It needs a
+       supply-independent DAC reference and a bench that calibrates at one
+       end of the ranges and measures at the other.
      - listed as open in the project's pending list

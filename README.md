@@ -33,7 +33,36 @@ rsil and cap_cmim devices, estimated wire loads and the lumped Q = 10 coil model
 simulated by `signoff sim signoff/lna.toml BENCH --corner tt` at tt (1.2 V,
 27 C). Nothing is drawn or extracted yet, and no figure comes from a model.
 
-RESULTS_TABLE
+| Figure | Specification | tt | Bench |
+|---|---|---|---|
+| S21 at 2.44 GHz | at least 10 dB | 14.8 dB | sparam |
+| S21 at 5.2 GHz | at least 10 dB | 11.9 dB | sparam |
+| S11 at 2.44 GHz | at most -10 dB | -27.4 dB | sparam |
+| S11 at 5.2 GHz | at most -10 dB | -12.1 dB | sparam |
+| S22 at 2.44 and 5.2 GHz | none | -3.8 and -31.2 dB | sparam |
+| NF at 2.44 GHz | at most 5.0 dB | 2.58 dB | noise |
+| NF at 5.2 GHz | at most 5.0 dB (stretch 4.0 dB) | 2.81 dB | noise |
+| least Rollett K, 0.1 to 12 GHz, all 128 DAC states | above 1 | 1.46 (code 63, 1.6 GHz) | stability |
+| least mu, 0.1 to 20 GHz, all 128 DAC states | above 1 (own row) | 1.000015 (0.1 GHz) | stability |
+| least conductance at M2's source at a resonance, to 40 GHz | above 0 (own row) | 25.8 mS | stability |
+| calibrated gain, lesser band, two concurrent tones | at least 10 dB | 11.8 dB (14.7 dB at 2.44 GHz) | function |
+| M1 current error after calibration | at most 8 % | 0.02 % | function |
+| M1 current error at the reset code, before calibration | printed | 15.5 % | function |
+| clock cycles from reset release to settled current | at most 40 | 34 | function |
+| power after calibration | at most 16 mW | 10.9 mW | function |
+| final code | at least 3 from either rail (own row) | 23 | function |
+| notch rejection, tone at 3.52 GHz | none | 32.6 dB | function |
+| least iref pin voltage after done | at least -0.1 V (own row) | -8.4 mV | function |
+| M1 current error after calibration, 10 mismatch samples | at most 8 % | 2.44 % worst | calibration |
+| M1 current error before calibration, 10 mismatch samples | printed | 13.6 to 18.3 % | calibration |
+| IIP3 at 2.44 GHz (tones at 2.42 and 2.46 GHz, -30 dBm) | at least -10 dBm (stretch) | -6.2 dBm | linearity |
+
+The other four corners were run the same way, one bench at a time, with
+`--corner`. The least S21 over the five corners is 10.3 dB (ss_hot, 5.2 GHz,
+sparam), the least calibrated two-tone gain 10.2 dB (ss_hot, function), the
+least K 1.24 (ff_cold, code 63), the worst S11 -10.9 dB (ff_hot, 5.2 GHz)
+and the worst NF 3.58 dB (ss_hot, 5.2 GHz).
+The final code is 56 at ss_cold and 5 at ff_hot.
 
 ## Fresh machine
 
@@ -60,7 +89,18 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which CI prints after every run. CI fails
 on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
-CPU_TABLE
+CPU time of one run at tt, one thread, on this project's development machine:
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| sparam | 5 corners | 6 s |
+| noise | 5 corners | 6 s |
+| stability | 5 corners | 165 s |
+| function | 5 corners | 212 s |
+| calibration | 10 mismatch samples at tt | 76 s |
+| linearity | tt | 159 s |
+
+CI_WALL
 
 ## Blocks
 
