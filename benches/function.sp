@@ -1,11 +1,5 @@
 * haltrim-lna power-up calibration with the logic, then concurrent tones
-.include ../cells/haltrim_lna.spice
-.include ../cells/lna_core.spice
-.include ../cells/coil.spice
-.include ../cells/cascode_bias.spice
-.include ../cells/bias_dac.spice
-.include ../cells/replica.spice
-.include ../cells/comparator.spice
+.include include/cells.inc
 .include include/cal_fsm_xspice.inc
 
 .param vdd=1.2
