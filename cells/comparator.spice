@@ -26,34 +26,34 @@ xlb1 vdd lb vss rppd w=7.5u l=7u b=0
 xlb2 lb nref vss rppd w=7.5u l=7u b=0
 
 * iref steering
-xsh iref shunt_on vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 500 uA at 20 mV drop at ss, short l keeps off leakage at 10 nA
-xsp iref series_off nref vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; pin stays above 0.5 V at ss_cold
+xsh iref shunt_on vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 10 mV drop at 500 uA at ss, short l keeps its leakage at 0.1 uA at ff_hot
+xsp iref series_off nref vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; keeps the pin near 0.7 V at ss_cold
 xsn iref series_on nref vss sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the pin while vdd is too low for the pmos
 
 * steering order
-xd1 early cal_en vdd vss comparator_inv wn=0.3u wp=0.3u l=2u ; long pair gives a few ns of break delay
+xd1 early cal_en vdd vss comparator_inv wn=0.3u wp=0.3u l=2u ; long pair, 2 to 5 ns of break delay
 xd2 late early vdd vss comparator_inv wn=0.3u wp=0.3u l=2u
-xg1 shunt_on cal_en late vdd vss comparator_nand2 wn=2u wp=2u ; drives the 40 um shunt gate in 1 ns
+xg1 shunt_on cal_en late vdd vss comparator_nand2 wn=2u wp=2u ; fast edge into the 40 um shunt gate
 xg2 series_off cal_en late vdd vss comparator_nor2
 xg3 series_on series_off vdd vss comparator_inv
 
 * preamp bias
 xi1 en_b cal_en vdd vss comparator_inv
 xbs bias_top en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; 20 mV drop at 20 uA
-xbr bias_top nbias vss rppd w=0.5u l=80u b=0 ; 42 kohm for 20 uA at tt
-xbd nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; mirror unit, 4 uA/um
+xbr bias_top nbias vss rppd w=0.5u l=80u b=0 ; 41 kohm for 19 uA at tt
+xbd nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; mirror unit, 4 uA/um, long for matching
 xbo nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; ties the mirror off
 
 * preamp
 xt1 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; two units for 40 uA
 xt2 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1
-xma1 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6 ; 120 um^2 a side for 0.5 mV sigma, gm/id 18
+xma1 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6 ; 120 um^2 a side for 0.5 mV sigma, gm/id 21
 xma2 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6
 xmb1 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
 xmb2 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
-xra vdd pre_a vss rppd w=1u l=76u b=0 ; 20 kohm, 0.4 V drop for a gain of 6
+xra vdd pre_a vss rppd w=1u l=76u b=0 ; 20 kohm, 0.38 V drop for a gain of 8
 xrb vdd pre_b vss rppd w=1u l=76u b=0
-* kickback caps, 1.5 pf each, return to en_b so that no gate current flows once calibration ends
+* kickback caps, 1.2 pf each, return to en_b so that no gate current flows once calibration ends
 xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=10u ng=2
 xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=10u ng=2
 
@@ -62,14 +62,14 @@ xc1 strobe_b strobe cal_en vdd vss comparator_nand2
 xc2 clk strobe_b vdd vss comparator_inv wn=2u wp=4u ; drives the latch tail and four resets
 
 * strongarm latch
-xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; switch, pulls the tail below 50 mV in 0.3 ns
 xl1 xa pre_a ltail vss sg13_lv_nmos w=30u l=1u ng=6 ; 30 um^2 for 0.25 mV behind the preamp
 xl2 xb pre_b ltail vss sg13_lv_nmos w=30u l=1u ng=6
 xl3 out_a out_b xa vss sg13_lv_nmos w=8u l=1u ng=2 ; 8 um^2, the largest latch offset term
 xl4 out_b out_a xb vss sg13_lv_nmos w=8u l=1u ng=2
-xl5 out_a out_b vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 2 um^2
+xl5 out_a out_b vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 2 um^2, below 0.1 mV at the input
 xl6 out_b out_a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; resets in under 1 ns
 xr2 out_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr4 xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
