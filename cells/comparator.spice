@@ -62,14 +62,14 @@ xc1 strobe_b strobe cal_en vdd vss comparator_nand2
 xc2 clk strobe_b vdd vss comparator_inv wn=2u wp=4u ; drives the latch tail and four resets
 
 * strongarm latch
-xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; switch, pulls the tail below 50 mV in 0.3 ns
+xlt ltail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; switch, tail below 50 mV within 0.5 ns
 xl1 xa pre_a ltail vss sg13_lv_nmos w=30u l=1u ng=6 ; 30 um^2 for 0.25 mV behind the preamp
 xl2 xb pre_b ltail vss sg13_lv_nmos w=30u l=1u ng=6
 xl3 out_a out_b xa vss sg13_lv_nmos w=8u l=1u ng=2 ; 8 um^2, the largest latch offset term
 xl4 out_b out_a xb vss sg13_lv_nmos w=8u l=1u ng=2
 xl5 out_a out_b vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; 2 um^2, below 0.1 mV at the input
 xl6 out_b out_a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; resets in under 1 ns
+xr1 out_a clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; resets in about 1 ns
 xr2 out_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr3 xa clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr4 xb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

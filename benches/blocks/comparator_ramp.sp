@@ -29,33 +29,54 @@ brep_high rep_high 0 i={iref_nom}*v(vdd)/{supply}
 xhigh rep_high pin_high cal_high stb_high cmp_high vdd 0 comparator
 
 .control
-save v(vdd) v(pin_low) v(pin_high) v(cal_high)
+save v(vdd) v(pin_low) v(pin_high)
 tran 10n 25u
 
-let limit = -0.1
+* every figure starts at a failing value, because a measure that fails keeps it
+let t_last = time[length(time)-1]
+let run_complete = t_last ge 24.99e-6
+echo run_complete = $&run_complete
+
+let low_min = -999
+let high_min = -999
+let low_min_at = 0
+let high_min_at = 0
 meas tran low_min MIN v(pin_low) FROM=0 TO=25u
 meas tran low_min_at MIN_AT v(pin_low) FROM=0 TO=25u
 meas tran high_min MIN v(pin_high) FROM=0 TO=25u
 meas tran high_min_at MIN_AT v(pin_high) FROM=0 TO=25u
-echo iref_min_ramp_cal_low_v = $&low_min
-echo iref_min_ramp_cal_high_v = $&high_min
-let vdd_at_low_min = low_min_at/20e-6*1.2
-let vdd_at_high_min = high_min_at/20e-6*1.2
-echo vdd_at_min_cal_low_v = $&vdd_at_low_min
-echo vdd_at_min_cal_high_v = $&vdd_at_high_min
+let vdd_at_low_min = -1
+let vdd_at_high_min = -1
+meas tran vdd_at_low_min FIND v(vdd) AT=low_min_at
+meas tran vdd_at_high_min FIND v(vdd) AT=high_min_at
 
-meas tran t_low_held WHEN v(pin_low)=$&limit RISE=LAST
-meas tran t_high_held WHEN v(pin_high)=$&limit RISE=LAST
-let vdd_low_held = t_low_held/20e-6*1.2
-let vdd_high_held = t_high_held/20e-6*1.2
-echo vdd_pin_held_cal_low_v = $&vdd_low_held
-echo vdd_pin_held_cal_high_v = $&vdd_high_held
+* supply above which the pin stays above -0.1 V
+let t_low_held = 25e-6
+let t_high_held = 25e-6
+meas tran t_low_held WHEN v(pin_low)=-0.1 RISE=LAST
+meas tran t_high_held WHEN v(pin_high)=-0.1 RISE=LAST
+let vdd_low_held = 99
+let vdd_high_held = 99
+meas tran vdd_low_held FIND v(vdd) AT=t_low_held
+meas tran vdd_high_held FIND v(vdd) AT=t_high_held
 
+let low_end = -999
+let high_end = -999
 meas tran low_end FIND v(pin_low) AT=25u
 meas tran high_end FIND v(pin_high) AT=25u
+
+if run_complete eq 0
+  let low_min = -999
+  let high_min = -999
+end
+echo iref_min_ramp_cal_low_v = $&low_min
+echo iref_min_ramp_cal_high_v = $&high_min
+echo vdd_at_min_cal_low_v = $&vdd_at_low_min
+echo vdd_at_min_cal_high_v = $&vdd_at_high_min
+echo vdd_pin_held_cal_low_v = $&vdd_low_held
+echo vdd_pin_held_cal_high_v = $&vdd_high_held
 echo iref_end_cal_low_v = $&low_end
 echo iref_end_cal_high_v = $&high_end
-wrdata ramp.txt v(vdd) v(pin_low) v(pin_high) v(cal_high)
 .endc
 
 .end

@@ -8,6 +8,7 @@ comparator block testbench at tt, 1.2 V, 27 C
 
 .param supply=1.2
 .param iref_nom=500u
+* 3.5 mV across the 504 ohm sensing load
 .param lsb=6.94u
 .temp 27
 .options method=gear reltol=1e-4
