@@ -42,7 +42,9 @@ entry says otherwise.
        cal_en is low, and it closes before the series switch opens. Benches
        ramp the sink with vdd.
      - function ``iref_min_v`` (``iref_pin_min`` row, at least -0.1 V) and
-       ``power_mw`` with the sink on
+       ``power_mw`` with the sink on. While vdd is below about 0.5 V the pin
+       still falls below -0.1 V (the comparator's ramp testbench), which is
+       listed as open.
    * - DR4
      - The random terms were undercounted once the kit's length mismatch, the
        mobility term and the comparator loads were added (8.8 percent at
