@@ -3,7 +3,7 @@
 .include include/cal_fsm_xspice.inc
 
 .param vdd=1.2
-.param ramp=0.5u release=1.5u tones=5u
+.param ramp=0.5u release=1.5u tones=5.5u
 .param atone=20m
 
 * supplies ramp together, the bench's own logic on a third rail
@@ -43,7 +43,7 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfout) v(src)
-tran 1n 5.1u 0 1n
+tran 1n 5.6u 0 1n
 let time_s = time
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from haltrim import ReductionError, wrdata
 from haltrim.noise import noise_figures
-from haltrim.settle import (code_from_bits, rising_edge, settle_time, tail_mean, value_at,
+from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
                             whole_cycles, window_mean)
 from haltrim.loop import loop_figures
 from haltrim.sparams import sparam_figures, stability_figures
@@ -49,8 +49,12 @@ def calibration_figures(folder, release, period, until=None):
     with _context("cal.dat: done"):
         done_at = rising_edge(time, done, 0.0, after=release)
 
+    # final state: the record's last 5 percent, and never less than two cycles after done
+    window_start = max(done_at + 2 * period, time[-1] - TAIL * (time[-1] - time[0]))
+    if window_start > time[-1] - period / 2:
+        raise ReductionError(f"cal.dat ends {(time[-1] - done_at) * 1e9:.0f} ns after done, too soon to read the final state")
     with _context("cal.dat: i_m1"):
-        final = tail_mean(time, current, TAIL)
+        final = window_mean(time, current, window_start, time[-1])
         settled = settle_time(time, current, final, TOLERANCE, enabled=done > 0, start=release)
         precal = abs(window_mean(time, current, release - PRECAL_WINDOW, release))
     with _context("cal.dat: i_iref"):
@@ -59,7 +63,7 @@ def calibration_figures(folder, release, period, until=None):
         if target == 0 or precal_target == 0:
             raise ReductionError("the reference current is zero")
 
-    power = tail_mean(time, current * table.real("v_vdd_rf") + table.real("i_vdd") * supply, TAIL)
+    power = window_mean(time, current * table.real("v_vdd_rf") + table.real("i_vdd") * supply, window_start, time[-1])
     if power <= 0:
         raise ReductionError(f"cal.dat: supply power {power * 1e3:.3g} mW is not positive (sign of i_vdd or i_m1?)")
 

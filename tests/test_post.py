@@ -285,3 +285,20 @@ def test_calibration_until_cuts_the_record(tmp_path):
     cut = figures_of(post("calibration", *cal_args(tmp_path), "--until", str(stop)))
     assert cut == pytest.approx(whole, abs=1e-9)
     assert_fails(post("calibration", *cal_args(tmp_path), "--until", str(table.scale[0] / 2 - 1)), "--until")
+
+
+def test_final_state_is_read_after_done(tmp_path):
+    # the last 5 percent starts at 4750 ns, before done settles; the window must start two cycles after done
+    write_cal(tmp_path, done_at=4700)
+    table = wrdata.read(tmp_path / "cal.dat", scale="time")
+    columns = dict(table.columns)
+    sample = np.arange(len(table))
+    columns["i_m1"] = np.where((sample >= 4700) & (sample < 4890), 9e-3, columns["i_m1"])
+    wrdata.write(tmp_path / "cal.dat", columns)
+    figures = figures_of(post("calibration", *cal_args(tmp_path)))
+    assert figures["i_error_pct"] == pytest.approx(100 * (8.12 / 8.08 - 1), abs=1e-6)
+
+
+def test_record_ending_at_done_fails(tmp_path):
+    write_cal(tmp_path, done_at=4950)
+    assert_fails(post("calibration", *cal_args(tmp_path)), "too soon")
