@@ -57,6 +57,11 @@ simulated by `signoff sim signoff/lna.toml BENCH --corner tt` at tt (1.2 V,
 | M1 current error before calibration, 10 mismatch samples | printed | 13.6 to 18.3 % | calibration |
 | IIP3 at 2.44 GHz (tones at 2.42 and 2.46 GHz, -30 dBm) | at least -10 dBm (stretch) | -6.2 dBm | linearity |
 
+The typical-corner aims of the plan are met for the noise figure, S11 at
+2.44 GHz and K. S21 at 5.2 GHz (11.9 dB against 13 dB) and S11 at 5.2 GHz
+(-12.1 dB against -13 dB) fall short of them, which leaves less margin at the
+corners than planned.
+
 The other four corners were run the same way, one bench at a time, with
 `--corner`. The least S21 over the five corners is 10.3 dB (ss_hot, 5.2 GHz,
 sparam), the least calibrated two-tone gain 10.2 dB (ss_hot, function), the
