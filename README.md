@@ -46,10 +46,10 @@ simulated by `signoff sim signoff/lna.toml BENCH --corner tt` at tt (1.2 V,
 | least mu, 0.1 to 20 GHz, all 128 DAC states | above 1 (own row) | 1.000015 (0.1 GHz) | stability |
 | least conductance at M2's source at a resonance, to 40 GHz | above 0 (own row) | 25.8 mS | stability |
 | calibrated gain, lesser band, two concurrent tones | at least 10 dB | 11.8 dB (14.7 dB at 2.44 GHz) | function |
-| M1 current error after calibration | at most 8 % | 0.02 % | function |
+| M1 current error after calibration | at most 8 % | 0.72 % | function |
 | M1 current error at the reset code, before calibration | printed | 15.5 % | function |
 | clock cycles from reset release to settled current | at most 40 | 34 | function |
-| power after calibration | at most 16 mW | 10.9 mW | function |
+| power after calibration | at most 16 mW | 10.4 mW | function |
 | final code | at least 3 from either rail (own row) | 23 | function |
 | notch rejection, tone at 3.52 GHz | none | 32.6 dB | function |
 | least iref pin voltage after done | at least -0.1 V (own row) | -8.4 mV | function |
