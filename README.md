@@ -62,12 +62,44 @@ The typical-corner aims of the plan are met for the noise figure, S11 at
 (-12.1 dB against -13 dB) fall short of them, which leaves less margin at the
 corners than planned.
 
-The other four corners were run the same way, one bench at a time, with
-`--corner`. The least S21 over the five corners is 10.3 dB (ss_hot, 5.2 GHz,
-sparam), the least calibrated two-tone gain 10.2 dB (ss_hot, function), the
-least K 1.24 (ff_cold, code 63), the worst S11 -10.9 dB (ff_hot, 5.2 GHz)
-and the worst NF 3.58 dB (ss_hot, 5.2 GHz).
-The final code is 56 at ss_cold and 5 at ff_hot.
+## Results over the corners and the mismatch run
+
+The worst figure of each row over the five corners (and the ten mismatch
+samples where the row has them) comes from one `bash .ci/run` on a clean clone
+of this repository, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN
+with every miss on the pending list. All come from the schematic.
+
+| Row | Specification | Worst | Where |
+|---|---|---|---|
+| S21 at 2.44 GHz | at least 10 dB | 10.44 dB | ss_hot |
+| S21 at 5.2 GHz | at least 10 dB | 10.29 dB | ss_hot |
+| NF at 2.44 GHz | at most 5.0 dB | 3.48 dB | ss_hot |
+| NF at 5.2 GHz | at most 5.0 dB (stretch 4.0 dB) | 3.58 dB | ss_hot |
+| S11 at 2.44 GHz | at most -10 dB | -12.2 dB | ff_hot |
+| S11 at 5.2 GHz | at most -10 dB | -10.9 dB | ff_hot |
+| least K, 0.1 to 12 GHz, every DAC state | above 1 | 1.24 | ff_cold |
+| M1 current error after calibration | at most 8 % | 0.98 % | ss_cold |
+| the same, 10 mismatch samples at tt | at most 8 % | 2.44 % | sample 2 |
+| cycles to a settled current | at most 40 | 34 | every corner |
+| calibrated two-tone gain, lesser band | at least 10 dB | 10.16 dB | ss_hot |
+| final code from either rail | at least 3 (own row) | 5 | ff_hot |
+| least iref pin voltage after done | at least -0.1 V (own row) | -11 mV | ss_hot |
+| least mu, 0.1 to 20 GHz, every DAC state | above 1 (own row) | 1.00001 | ff_cold |
+| least conductance at M2's source at a resonance | above 0 (own row) | 24.1 mS | ff_hot |
+| M1 current error before calibration | printed | 66 % | ff_hot |
+
+The model, the logic's own bench and its flow are not built yet, so their rows
+are open. The rows hold at the band centres. At the band edges the same run
+gives 9.1 dB of S21 at 2.48 GHz at ss_hot, and S11 above -10 dB at 2.40 GHz at
+ff_hot, which is listed as open. Outside CI, the sparam bench at ff and 85 C with vdd at 1.08 V gave
+9.65 dB of S21 at 5.2 GHz, which is listed as open.
+
+![S-parameters and noise figure at tt](doc/sparams_tt.png)
+
+The plot shows S21, S11, S22 and the noise figure at tt after calibration, from
+the sparam and noise runs of the same CI run (schematic), drawn by
+`python3 tools/plot_sparams.py SPARAM_RUN NOISE_RUN doc/sparams_tt.png`, which
+needs matplotlib. The dotted lines mark 2.44 and 5.2 GHz.
 
 ## Fresh machine
 
@@ -105,7 +137,9 @@ CPU time of one run at tt, one thread, on this project's development machine:
 | calibration | 10 mismatch samples at tt | 76 s |
 | linearity | tt | 159 s |
 
-CI_WALL
+CI's whole run (`bash .ci/run` on a clean clone with an empty HOME, every
+configuration, all corners and samples) took 507 s of wall time on the 8 cores
+of the development machine.
 
 ## Blocks
 
@@ -164,5 +198,5 @@ calibration.
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | design review table and design notes |
 
-pytest and numpy come from PyPI. Nothing else is installed beyond the tools
-listed under Fresh machine.
+pytest and numpy come from PyPI, and matplotlib too for the plot only.
+Nothing else is installed beyond the tools listed under Fresh machine.
