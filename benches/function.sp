@@ -37,14 +37,12 @@ rsrc src rfin 50
 cpadi rfin 0 80f
 cpado rfout 0 80f
 rload rfout 0 50
-.ic v(vdd)=0 v(vdd_rf)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfout) v(src)
 tran 1n 5.6u 0 1n
-let time_s = time
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)
