@@ -33,7 +33,7 @@ xmd1 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd2 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd3 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd4 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
-* same source resistor as the sensing replica
+* same source resistor as the sensing replica, 16 x the dc resistance of ls
 xrsd sd vss vss rsil w=10u l=1.84u b=0 ; 2.2 ohm
 
 * cd and rb

@@ -4,7 +4,7 @@
 xrtop vdd vg2 vss rppd w=1u l=11u b=0
 xrbot1 vg2 nbot vss rppd w=1u l=109u b=0
 xrbot2 nbot vss vss rppd w=1u l=109u b=0
-* decoupling, a pole near 130 khz keeps divider noise off m2's gate
+* 1.35 pF, a pole near 43 MHz with the 2.8 kohm divider; r2 and c3 in the core filter further
 xcd vg2 vss cap_cmim w=30u l=30u
 xw1 vg2 vss cparasitic c=5f
 .ends cascode_bias

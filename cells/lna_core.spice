@@ -10,7 +10,6 @@ xc1 nin ng1a cap_cmim w=25.6u l=25.6u
 * lg with the notch tank resonates cgs at both bands
 xlg ng1a vg1 coil l=3.83n
 
-
 * m1, 64 fingers of 2 um by 0.25 um: 62 uA/um for fT, 0.25 um for replica matching
 xm1_1 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_2 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
@@ -55,11 +54,11 @@ xl3 g2 g2c coil l=0.2n
 * c3 2 pF, an ac ground at both bands
 xc3 g2c vss cap_cmim w=36u l=36u
 * r2 isolates vg2's divider
-xr2 vg2 g2c vss rppd w=1u l=19u b=0
+xr2 vg2 g2c vss rppd w=1u l=19u b=0 ; 5 kohm
 
 * output load, resonates with the drain at both bands with the notch branch
 xld vdd_rf d2 coil l=3.02n
-xc5 d2 vss cap_cmim w=7.07u l=7.07u
+xc5 d2 vss cap_cmim w=7.07u l=7.07u ; 75 fF, sets the upper resonance at 5.2 GHz
 * output notch at 3.5 GHz, series lc to vss; 5 nH is the longest coil, for the least loss at both bands
 xl4 d2 n4 coil l=5n
 xc4 n4 vss cap_cmim w=16.55u l=16.55u

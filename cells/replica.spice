@@ -7,7 +7,7 @@ xmr2 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmr3 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmr4 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 
-* 16 x the dc resistance of ls and its source wiring
+* 16 x the dc resistance of ls; source wiring is added once the layout gives it
 xrs sr vss vss rsil w=10u l=1.84u b=0 ; 2.2 ohm
 
 * cascode, four m2 fingers of 6.4 um x 0.13 um

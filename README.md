@@ -133,7 +133,7 @@ CPU time of one run at tt, one thread, on this project's development machine:
 | sparam | 5 corners | 6 s |
 | noise | 5 corners | 6 s |
 | stability | 5 corners | 165 s |
-| function | 5 corners | 212 s |
+| function | 5 corners | 249 s |
 | calibration | 10 mismatch samples at tt | 76 s |
 | linearity | tt | 159 s |
 

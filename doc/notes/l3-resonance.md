@@ -9,8 +9,10 @@ Cgs2 near 12.7 GHz. Close to that resonance the cascode's input resistance
 turns negative, and more so as the current, and with it gm2, rises with the
 code. The core had been tuned at the typical current only.
 
-Fix: L3 is 0.2 nH, which puts the resonance near 16 GHz. At code 63 K is 1.46
-at tt and 1.24 at ff_cold, and the least conductance at M2's source where its
-susceptance crosses zero stays above 25 mS up to 40 GHz. The gain at 5.2 GHz
-fell by about 0.2 dB. A damping resistor in series with L3 was tried as well,
-and was dropped because it cost more input match than it gained in K.
+Fix: L3 is 0.2 nH, which puts the resonance near 16 GHz. The stability bench
+(`signoff sim` at tt and ff_cold, schematic) then gave K of 1.46 at tt and
+1.24 at ff_cold, both at code 63. In CI's signoff run the least conductance at
+M2's source where its susceptance crosses zero stays above 24 mS up to 40 GHz
+at every corner. S21 at 5.2 GHz fell by about 0.2 dB. A damping resistor in
+series with L3 was tried as well, in a tuning deck outside the project, and
+was dropped because it cost more input match than it gained in K.

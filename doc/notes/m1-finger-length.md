@@ -18,11 +18,14 @@ four replica instances and M1's own share.
 | 0.30 | 0.697 | 5.14 | 18.0 | 1.42 | 4.25 |
 
 The current error limit is 8 percent after calibration. Besides the replica,
-the comparator offset (1.4 percent at 3 sigma), half an LSB (1.3 percent at tt)
+the current-error budget of the plan gives the comparator offset (1.4 percent at 3 sigma), half an LSB (1.3 percent at tt)
 and the systematic terms of the Ls drop and the replica's cascode (1.2 percent)
-use up part of it. At 0.13 um the replica alone exceeds the limit, and at
-0.18 um the total reaches about 7.9 percent, which leaves nothing for the
-corners. At 0.25 um the total is about 6.4 percent.
+use up part of it.
+At 0.13 um the replica alone exceeds the limit. Adding the other terms to the
+table's replica figure (random terms in quadrature, systematic ones on top)
+gives an estimate of about 7.9 percent at 0.18 um, which leaves nothing for
+the corners, and about 6.4 percent at 0.25 um. The calibration bench's ten
+mismatch samples at 0.25 um gave 2.44 percent at worst in CI's signoff run.
 
 The price is transit frequency. At 0.25 um, fT at M1's current density is
 22.6 GHz against 33.7 GHz at 0.18 um, so the input stage's transconductance at
