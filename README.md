@@ -66,7 +66,8 @@ corners than planned.
 
 The worst figure of each row over the five corners (and the ten mismatch
 samples where the row has them) comes from one `bash .ci/run` on a clean clone
-of this repository, whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN
+of this repository (commit 79a37f8, with the shared lock beside it), whose
+`signoff run signoff/lna.toml` ended SIGNOFF OPEN
 with every miss on the pending list. All come from the schematic.
 
 | Row | Specification | Worst | Where |
@@ -138,7 +139,7 @@ CPU time of one run at tt, one thread, on this project's development machine:
 | linearity | tt | 159 s |
 
 CI's whole run (`bash .ci/run` on a clean clone with an empty HOME, every
-configuration, all corners and samples) took 507 s of wall time on the 8 cores
+configuration, all corners and samples) took 456 s of wall time on the 8 cores
 of the development machine.
 
 ## Blocks
