@@ -1,7 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/lna.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
+BLOCKS := $(basename $(notdir $(filter-out layout/common.py,$(wildcard layout/*.py))))
 
-.PHONY: all rtl gmid test function signoff clean
+.PHONY: all rtl gmid test function signoff crossings layout layout-png clean
 
 all: rtl gmid
 
@@ -22,6 +25,34 @@ function: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# the table is written even when a row misses, and the target then fails with signoff
+crossings:
+	signoff run $(SIGNOFF_FLAGS) signoff/crossings.toml; status=$$?; \
+	$(PYTHON) tools/crossings_table.py doc/crossings.rst && exit $$status
+
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(KLAYOUT) -r $<
+
+layout-png: $(BLOCKS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds tools/plot_layout.py
+	$(KLAYOUT) -r tools/plot_layout.py -rd gds=$< -rd png=$@
+
+.PHONY: rules
+
+rules:
+	@set -- build/gds/*.gds; \
+	if [ ! -e "$$1" ]; then echo "rules: no GDS in build/gds" >&2; exit 1; fi; \
+	status=0; \
+	for gds in "$$@"; do \
+	  echo "== $$gds"; \
+	  $(PYTHON) tools/rules/latchup.py "$$gds" || status=1; \
+	  $(PYTHON) tools/rules/wide_metal.py "$$gds" || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 * haltrim-lna power-up calibration with the logic, for the mismatch samples
 .include include/cells.inc
 .include include/cal_fsm_xspice.inc
+.include include/iref_sink.inc
 
 .param vdd=1.2
 .param ramp=0.5u release=1.5u
@@ -10,10 +11,10 @@ vddrf vdd_rf 0 pwl(0 0 {ramp} {vdd})
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vbench vdd_bench 0 pwl(0 0 {ramp} {vdd})
 
-* reference sink ramps with the supply
-vmiref iref iref_sink 0
-iiref iref_sink 0 pwl(0 0 {ramp} 500u)
-riref iref_sink 0 1meg
+* reference sink, its current ramps with the supply
+vmiref iref sink_out 0
+iiref 0 iref_in pwl(0 0 {ramp} 500u)
+xsink sink_out iref_in 0 iref_sink
 
 * 10 mhz clock and reset through kit buffers
 vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)

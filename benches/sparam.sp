@@ -49,5 +49,10 @@ print -i(vddrf)
 sp lin 240 0.1e9 12e9
 wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
 print code
+
+* l3 shorted by its parallel resistance at the same operating point
+alter r.xtop.xcore.xl3.rp = 1m
+sp lin 240 0.1e9 12e9
+wrdata sp_l3short.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

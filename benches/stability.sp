@@ -17,7 +17,8 @@ iprobe 0 xtop.xcore.d1 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* every code with the half cell off and on
+* every code as the search visits it, half cell off with the replica and comparator on,
+* and as it stays after calibration, half cell on with both off
 let code = 0
 while code < 64
   let half = 0
@@ -35,6 +36,8 @@ while code < 64
     let b = code - 2*floor(code/2)
     alterparam c0 = $&b
     alterparam hf = $&half
+    let enable = 1 - half
+    alterparam en = $&enable
     reset
     if code < 10
       set state = "c0{$&code}_h{$&half}"

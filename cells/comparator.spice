@@ -10,32 +10,30 @@ xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends comparator_nand2
 
-.subckt comparator_nor2 y a b vdd vss wn=0.5u wp=2u
-xna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
-xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
-xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-.ends comparator_nor2
-
 .subckt comparator irep iref cal_en strobe cmp vdd vss
 
-* sensing loads
-xla1 vdd la vss rppd w=7.5u l=7u b=0 ; 105 um^2 per load for 0.15 % sigma, 0.25 V at 500 uA
-xla2 la irep vss rppd w=7.5u l=7u b=0 ; halves interleave as abba
-xlb1 vdd lb vss rppd w=7.5u l=7u b=0
-xlb2 lb nref vss rppd w=7.5u l=7u b=0
+* reference diode on the iref pin, kept on so that the dac follows iref
+* 156 fingers of 2.5 um x 1 um in four units, gm/id near 11
+xd1 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
+xd2 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
+xd3 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
+xd4 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
 
-* iref steering
-xsh iref shunt_on vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 10 mV drop at 500 uA at ss, short l keeps its leakage at 0.1 uA at ff_hot
-xsp iref series_off nref vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; keeps the pin near 0.7 V at ss_cold
-xsn iref series_on nref vss sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the pin while vdd is too low for the pmos
+* copy of iref into the sense node
+* 160 fingers against the diode's 156 make up what its 0.3 V vsd loses to the diode's vsg
+xy1 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
+xy2 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
+xy3 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
+xy4 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
 
-* steering order
-xd1 early cal_en vdd vss comparator_inv wn=0.3u wp=0.3u l=2u ; long pair, 2 to 5 ns of break delay
-xd2 late early vdd vss comparator_inv wn=0.3u wp=0.3u l=2u
-xg1 shunt_on cal_en late vdd vss comparator_nand2 wn=2u wp=2u ; fast edge into the 40 um shunt gate
-xg2 series_off cal_en late vdd vss comparator_nor2
-xg3 series_on series_off vdd vss comparator_inv
+* sense resistor and level
+* the copy sources and the replica sinks, so only their difference flows in rs
+xrs irep level vss rppd w=2u l=7.7u b=0 ; 1 kohm, 3 mV a code
+xrt vdd level vss rppd w=1u l=19u b=0 ; four equal 5 kohm units put level at 0.75 vdd
+xrb1 level lv1 vss rppd w=1u l=19u b=0
+xrb2 lv1 lv2 vss rppd w=1u l=19u b=0
+xrb3 lv2 lvs vss rppd w=1u l=19u b=0
+xls lvs cal_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; off after calibration, so level and irep rise to vdd and the copy stops
 
 * preamp bias
 xi1 en_b cal_en vdd vss comparator_inv
@@ -49,10 +47,13 @@ xt1 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1 ; two units for 40 uA
 xt2 tail nbias vss vss sg13_lv_nmos w=5u l=2u ng=1
 xma1 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6 ; 120 um^2 a side for 0.5 mV sigma, gm/id 21
 xma2 pre_a irep tail vss sg13_lv_nmos w=30u l=2u ng=6
-xmb1 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
-xmb2 pre_b nref tail vss sg13_lv_nmos w=30u l=2u ng=6
-xra vdd pre_a vss rppd w=1u l=76u b=0 ; 20 kohm, 0.38 V drop for a gain of 8
-xrb vdd pre_b vss rppd w=1u l=76u b=0
+xmb1 pre_b level tail vss sg13_lv_nmos w=30u l=2u ng=6
+xmb2 pre_b level tail vss sg13_lv_nmos w=30u l=2u ng=6
+* loads in two series halves each, drawn abba between dummies
+xpa1 vdd mid_a vss rppd w=1u l=38u b=0 ; 20 kohm a load, 0.38 V drop for a gain of 8
+xpa2 mid_a pre_a vss rppd w=1u l=38u b=0
+xpb1 vdd mid_b vss rppd w=1u l=38u b=0
+xpb2 mid_b pre_b vss rppd w=1u l=38u b=0
 * kickback caps, 1.2 pf each, return to en_b so that no gate current flows once calibration ends
 xka en_b pre_a en_b vss sg13_lv_nmos w=10u l=10u ng=2
 xkb en_b pre_b en_b vss sg13_lv_nmos w=10u l=10u ng=2
@@ -87,7 +88,7 @@ xo cmp qb vdd vss comparator_inv wn=1u wp=2u ; fan-out of a few gates
 
 * wire loads
 xw1 irep vss cparasitic c=5f
-xw2 nref vss cparasitic c=5f
+xw2 level vss cparasitic c=5f
 xw3 iref vss cparasitic c=5f
 xw4 pre_a vss cparasitic c=3f
 xw5 pre_b vss cparasitic c=3f
@@ -98,7 +99,6 @@ xw9 xb vss cparasitic c=2f
 xw10 out_a vss cparasitic c=2f
 xw11 out_b vss cparasitic c=2f
 xw12 clk vss cparasitic c=4f
-xw13 shunt_on vss cparasitic c=3f
 xw14 cmp vss cparasitic c=3f
 
 .ends comparator

@@ -28,7 +28,7 @@ xist strobe_g strobe_n vdd vss sg13g2_inv_1
 * blocks
 xcore rfin rfout vg1 vg2 vdd_rf vss lna_core
 xcb vg2 vdd vss cascode_bias
-xdac vg1 b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss bias_dac
+xdac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss bias_dac
 xrep irep vg1 vg2 en_n vdd vss replica
 xcmp irep iref en strobe_g cmp_int vdd vss comparator
 

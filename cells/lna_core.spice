@@ -1,14 +1,14 @@
 * cascode core with the common-gate coil l3
 .subckt lna_core rfin rfout vg1 vg2 vdd_rf vss
 
-* input dc block, 5.4 pF, part of the 2.44 GHz match
-xcin rfin nin cap_cmim w=60u l=60u
+* input dc block, 4.2 pF, part of the 2.44 GHz match
+xcin rfin nin cap_cmim w=52.9u l=52.9u
 
 * input notch at 3.2 GHz, inductive at 2.44 GHz and capacitive at 5.2 GHz
-xl1 nin ng1a coil l=2.44n
+xl1 nin ng1a coil l=2.54n
 xc1 nin ng1a cap_cmim w=25.6u l=25.6u
 * lg with the notch tank resonates cgs at both bands
-xlg ng1a vg1 coil l=3.83n
+xlg ng1a vg1 coil l=3.98n
 
 * m1, 64 fingers of 2 um by 0.25 um: 62 uA/um for fT, 0.25 um for replica matching
 xm1_1 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
@@ -27,8 +27,8 @@ xm1_13 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_14 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_15 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_16 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
-* ls sets wT ls near 50 ohm with the 2 um fingers
-xls s1 vss coil l=0.131n
+* ls sets the real part near 50 ohm at 2.44 GHz and 40 ohm at 5.2 GHz, where the coil losses add
+xls s1 vss coil l=0.166n
 
 * m2, 64 fingers of 6.4 um by 0.13 um: low vgs2 leaves m1 its headroom
 xm2_1 d2 g2 d1 vss sg13_lv_nmos w=25.6u l=0.13u ng=4 rfmode=1
@@ -49,21 +49,21 @@ xm2_15 d2 g2 d1 vss sg13_lv_nmos w=25.6u l=0.13u ng=4 rfmode=1
 xm2_16 d2 g2 d1 vss sg13_lv_nmos w=25.6u l=0.13u ng=4 rfmode=1
 
 * l3 and c3 at m2's gate, gm2 boost 1/(1 - w^2 l3 cgs2)
-* 0.2 nH puts the l3 and cgs2 resonance near 16 GHz, so k stays above 1.2 at code 63
-xl3 g2 g2c coil l=0.2n
-* c3 2 pF, an ac ground at both bands
-xc3 g2c vss cap_cmim w=36u l=36u
+* 0.16 nH puts its resonance with cgs2 near 15.5 GHz; 0.21 nH already gave k below 1 at code 63 at ss_cold
+xl3 g2 g2c coil l=0.16n
+* c3 30 pF, 1 ohm at 5.2 GHz, so the gate branch counts as l3 alone
+xc3 g2c vss cap_cmim w=141u l=141u
 * r2 isolates vg2's divider
 xr2 vg2 g2c vss rppd w=1u l=19u b=0 ; 5 kohm
 
 * output load, resonates with the drain at both bands with the notch branch
 xld vdd_rf d2 coil l=3.02n
-xc5 d2 vss cap_cmim w=7.07u l=7.07u ; 75 fF, sets the upper resonance at 5.2 GHz
+xc5 d2 vss cap_cmim w=7.34u l=7.34u ; 81 fF, sets the upper resonance at 5.2 GHz
 * output notch at 3.5 GHz, series lc to vss; 5 nH is the longest coil, for the least loss at both bands
 xl4 d2 n4 coil l=5n
 xc4 n4 vss cap_cmim w=16.55u l=16.55u
-* 0.34 pF series tap to the 50 ohm load
-xcout d2 rfout cap_cmim w=15.1u l=15.1u
+* 0.40 pF series tap to the 50 ohm load
+xcout d2 rfout cap_cmim w=16.33u l=16.33u
 
 * estimated wire loads
 xw1 vg1 vss cparasitic c=20f

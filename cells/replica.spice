@@ -19,8 +19,4 @@ xmc4 dc vg2 dr vss sg13_lv_nmos w=6.4u l=0.13u ng=1
 * enable, pmos since irep sits near vdd
 * 96 um keeps its drop under 0.1 V at ss_cold, where vsg is only 0.8 V
 xsw irep en_n dc vdd sg13_lv_pmos w=96u l=0.13u ng=12
-
-xw1 dr vss cparasitic c=3f
-xw2 dc vss cparasitic c=3f
-xw3 sr vss cparasitic c=2f
 .ends replica

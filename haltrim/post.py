@@ -6,11 +6,12 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from haltrim import ReductionError, wrdata
+from haltrim.drift import drift_figures
 from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
                             whole_cycles, window_mean)
 from haltrim.loop import loop_figures
-from haltrim.sparams import sparam_figures, stability_figures
+from haltrim.sparams import band_figures, l3_figures, sparam_figures, stability_figures
 from haltrim.tones import transducer_gain_db, two_tone
 
 RATIO = 16
@@ -29,12 +30,13 @@ def _context(prefix):
 
 
 def calibration_figures(folder, release, period, until=None):
-    table = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    record = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    table = record
     if until is not None:
-        kept = table.scale <= until
+        kept = record.scale <= until
         if kept.sum() < 2:
             raise ReductionError(f"cal.dat has no samples before --until {until:g} s")
-        table = wrdata.Table(table.path, {name: values[kept] for name, values in table.columns.items()})
+        table = wrdata.Table(record.path, {name: values[kept] for name, values in record.columns.items()})
     time = table.scale
     current = table.real("i_m1")
     reference = table.real("i_iref")
@@ -70,9 +72,9 @@ def calibration_figures(folder, release, period, until=None):
     bits = [table.real(f"code{bit}")[-1] for bit in reversed(range(CODE_BITS))]
     with _context("cal.dat"):
         code = code_from_bits(bits, supply[-1])
-    pin = table.real("iref_pin")
-    after = time > done_at
-    lowest = min(value_at(time, pin, done_at), float(pin[after].min()) if after.any() else math.inf)
+
+    # the pin over the whole record, the supply ramp and the part past --until included
+    lowest = float(record.real("iref_pin").min())
 
     return {
         "settle_cycles": whole_cycles(settled - release, period),
@@ -115,7 +117,10 @@ def linearity_figures(folder, start, stop, f1, f2, pin_low, pin_high):
 
 
 def _sparam(args):
-    return sparam_figures(args.dir)
+    figures = sparam_figures(args.dir)
+    figures.update(band_figures(args.dir))
+    figures.update(l3_figures(args.dir))
+    return figures
 
 
 def _stability(args):
@@ -126,6 +131,10 @@ def _stability(args):
 
 def _noise(args):
     return noise_figures(args.dir, args.source_resistance, not args.noiseless_source)
+
+
+def _drift(args):
+    return drift_figures(args.dir)
 
 
 def _calibration(args):
@@ -160,6 +169,7 @@ def _parser():
 
     bench("sparam", _sparam, "S21, S11 and S22 at both bands from sp.dat")
     bench("stability", _stability, "K, mu and |D| over the 128 stab_cCC_hH.dat states")
+    bench("drift", _drift, "S21 and M1's current at the four supply and temperature corners, code frozen")
     noise = bench("noise", _noise, "noise figure at both bands from noise.dat")
     noise.add_argument("--source-resistance", type=float, default=50.0, metavar="OHM")
     noise.add_argument("--noiseless-source", action="store_true",

@@ -6,6 +6,8 @@ from haltrim import ReductionError, wrdata
 
 PORTS = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 BANDS = ((2.44e9, "2g44"), (5.2e9, "5g2"))
+EDGES = ((2.400e9, 2.4835e9, "2g4"), (5.15e9, 5.35e9, "5g"))
+BAND_POINTS = 41
 CODES = 64
 HALVES = 2
 
@@ -114,6 +116,38 @@ def sparam_figures(folder):
                 figures[f"{name}_{label}_db"] = float(db(at_frequency(frequency, s[port], target)))
             except ReductionError as error:
                 raise ReductionError(f"{path.name}: {name} at {target:g} Hz: {error}") from None
+    return figures
+
+
+def band_figures(folder):
+    """Least S21 and greatest S11 over each WLAN band, from sp.dat."""
+    path = Path(folder) / "sp.dat"
+    frequency, s = read_sparams(path)
+    figures = {}
+    for start, stop, label in EDGES:
+        _require_span(path, frequency, start, stop)
+        points = np.linspace(start, stop, BAND_POINTS)
+        inside = frequency[(frequency > start) & (frequency < stop)]
+        points = np.union1d(points, inside)
+        gain = db(np.array([at_frequency(frequency, s["s_2_1"], f) for f in points]))
+        reflection = db(np.array([at_frequency(frequency, s["s_1_1"], f) for f in points]))
+        figures[f"s21_min_{label}_db"] = float(gain.min())
+        figures[f"s11_max_{label}_db"] = float(reflection.max())
+    return figures
+
+
+def l3_figures(folder):
+    """S21 gained from L3: sp.dat less sp_l3short.dat, L3 shorted at the same operating point."""
+    folder = Path(folder)
+    with_coil = sparam_figures(folder)
+    frequency, s = read_sparams(folder / "sp_l3short.dat")
+    figures = {}
+    for target, label in BANDS:
+        try:
+            shorted = float(db(at_frequency(frequency, s["s_2_1"], target)))
+        except ReductionError as error:
+            raise ReductionError(f"sp_l3short.dat: s21 at {target:g} Hz: {error}") from None
+        figures[f"l3_gain_{label}_db"] = with_coil[f"s21_{label}_db"] - shorted
     return figures
 
 

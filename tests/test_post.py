@@ -58,13 +58,19 @@ def test_sparam_from_ngspice(tmp_path):
     subprocess.run(["ngspice", "-b", "sp_series.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=60)
     figures = figures_of(post("sparam", folder=tmp_path))
     assert list(figures) == ["s21_2g44_db", "s21_5g2_db", "s11_2g44_db", "s11_5g2_db",
-                             "s22_2g44_db", "s22_5g2_db"]
+                             "s22_2g44_db", "s22_5g2_db", "s21_min_2g4_db", "s11_max_2g4_db",
+                             "s21_min_5g_db", "s11_max_5g_db", "l3_gain_2g44_db", "l3_gain_5g2_db"]
     assert figures["s21_5g2_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-5)
     assert figures["s11_2g44_db"] == pytest.approx(20 * math.log10(1 / 3), abs=1e-5)
+    assert figures["s21_min_5g_db"] == pytest.approx(20 * math.log10(2 / 3), abs=1e-5)
+
+    # the second sweep has 25 ohm in series, so the first gains 20 log10((2/3) / 0.8)
+    assert figures["l3_gain_5g2_db"] == pytest.approx(20 * math.log10((2 / 3) / 0.8), abs=1e-5)
 
 
 def test_dir_option_overrides_the_environment(tmp_path):
     shutil.copy(CASES / "reduce_sp_flat.dat", tmp_path / "sp.dat")
+    shutil.copy(CASES / "reduce_sp_flat.dat", tmp_path / "sp_l3short.dat")
     figures = figures_of(post("sparam", "--dir", str(tmp_path), folder=tmp_path / "elsewhere"))
     assert figures["s21_2g44_db"] == pytest.approx(20 * math.log10(2.5), abs=1e-6)
 
@@ -124,8 +130,11 @@ def test_noise(tmp_path):
     assert figures["nf_5g2_db"] == pytest.approx(10 * math.log10(5), abs=1e-4)
 
 
-def write_cal(folder, dips=((3600, 0.45), (4200, 0.35)), done_at=3000, drop=()):
-    # 1 ns per sample, release at sample 1000
+RAMP_DIP = ((300, -0.25), (3600, 0.45), (4200, 0.35))
+
+
+def write_cal(folder, dips=RAMP_DIP, done_at=3000, drop=()):
+    # 1 ns per sample, supply ramp over the first 500, release at sample 1000
     sample = np.arange(5001)
     after = sample > 1000
     current = np.where(after, 8.12e-3, 7.6e-3)
@@ -136,7 +145,7 @@ def write_cal(folder, dips=((3600, 0.45), (4200, 0.35)), done_at=3000, drop=()):
     pin[2500] = 0.1
     for index, level in dips:
         pin[index] = level
-    supply = np.full(len(sample), 1.2)
+    supply = np.minimum(sample / 500, 1.0) * 1.2
     columns = {
         "time": sample * NS,
         "i_m1": current,
@@ -161,7 +170,7 @@ CAL_FIGURES = {
     "power_mw": 12.144,
     "code": 45,
     "code_margin": 18,
-    "iref_min_v": 0.35,
+    "iref_min_v": -0.25,
 }
 
 
@@ -169,12 +178,32 @@ def cal_args(folder):
     return ["--dir", str(folder), "--release", str(RELEASE), "--period", str(PERIOD)]
 
 
-@pytest.mark.parametrize("dips", [((3600, 0.45), (4200, 0.35)), ((3600, 0.35), (4200, 0.45))])
-def test_calibration(tmp_path, dips):
-    write_cal(tmp_path, dips)
+def test_calibration(tmp_path):
+    write_cal(tmp_path)
     figures = figures_of(post("calibration", *cal_args(tmp_path)))
     assert list(figures) == list(CAL_FIGURES)
     assert figures == pytest.approx(CAL_FIGURES, abs=1e-6)
+
+
+# the least pin voltage, wherever it falls: after done, during the search (0.1 V at 2500 ns), on the ramp
+@pytest.mark.parametrize("dips, lowest", [
+    (((300, 0.3), (3600, 0.45), (4200, -0.05)), -0.05),
+    (((300, 0.3), (3600, -0.05), (4200, 0.45)), -0.05),
+    (((300, 0.3), (3600, 0.45), (4200, 0.35)), 0.1),
+    (((300, -0.25), (3600, 0.45), (4200, -0.05)), -0.25),
+    (((300, -0.05), (3600, 0.45), (4200, -0.25)), -0.25),
+])
+def test_least_pin_voltage(tmp_path, dips, lowest):
+    write_cal(tmp_path, dips)
+    figures = figures_of(post("calibration", *cal_args(tmp_path)))
+    assert figures["iref_min_v"] == pytest.approx(lowest, abs=1e-9)
+
+
+def test_least_pin_voltage_past_until(tmp_path):
+    write_cal(tmp_path, ((300, 0.3), (4900, -0.2)))
+    figures = figures_of(post("calibration", *cal_args(tmp_path), "--until", "4.8e-6"))
+    assert figures["iref_min_v"] == pytest.approx(-0.2, abs=1e-9)
+    assert figures["i_error_pct"] == pytest.approx(CAL_FIGURES["i_error_pct"], abs=1e-6)
 
 
 def test_settling_bound_by_done(tmp_path):
@@ -278,7 +307,7 @@ def test_linearity_missing_level(tmp_path):
 
 
 def test_calibration_until_cuts_the_record(tmp_path):
-    write_cal(tmp_path, ((3600, 0.45), (4200, 0.35)))
+    write_cal(tmp_path)
     table = wrdata.read(tmp_path / "cal.dat", scale="time")
     stop = table.scale[-1]
     whole = figures_of(post("calibration", *cal_args(tmp_path)))

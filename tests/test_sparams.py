@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from haltrim import ReductionError, wrdata
-from haltrim.sparams import (at_frequency, edwards_sinsky_mu, least_k, rollett_k, sparam_figures,
-                             stability_figures, state_name)
+from haltrim.sparams import (at_frequency, band_figures, edwards_sinsky_mu, l3_figures, least_k,
+                             rollett_k, sparam_figures, stability_figures, state_name)
 
 SWEEP = np.array([0.1, 1, 2, 5, 11, 12, 15, 20]) * 1e9
 
@@ -216,3 +216,50 @@ def test_sparam_needs_complex_columns(tmp_path):
     wrdata.write(tmp_path / "sp.dat", columns)
     with pytest.raises(ReductionError, match="one column where a complex vector"):
         sparam_figures(tmp_path)
+
+
+BAND_SWEEP = np.linspace(2.3e9, 5.5e9, 321)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_edges_find_the_worst_point_at_either_end(tmp_path, rising):
+    ghz = BAND_SWEEP / 1e9
+    shape = ghz if rising else 8 - ghz
+    write_sp(tmp_path / "sp.dat", BAND_SWEEP, 0.1 * shape, 0.01, shape, 0.2)
+    figures = band_figures(tmp_path)
+    low, high = (2.4, 5.15) if rising else (2.4835, 5.35)
+    worst_low, worst_high = (2.4835, 5.35) if rising else (2.4, 5.15)
+    assert figures["s21_min_2g4_db"] == pytest.approx(20 * math.log10(low if rising else 8 - low), abs=1e-9)
+    assert figures["s21_min_5g_db"] == pytest.approx(20 * math.log10(high if rising else 8 - high), abs=1e-9)
+    reflection = (lambda f: 0.1 * f) if rising else (lambda f: 0.1 * (8 - f))
+    assert figures["s11_max_2g4_db"] == pytest.approx(20 * math.log10(reflection(worst_low)), abs=1e-9)
+    assert figures["s11_max_5g_db"] == pytest.approx(20 * math.log10(reflection(worst_high)), abs=1e-9)
+
+
+def test_band_edges_find_a_dip_inside_the_band(tmp_path):
+    gain = np.where(np.isclose(BAND_SWEEP, 5.25e9), 0.5, 2.0)
+    write_sp(tmp_path / "sp.dat", BAND_SWEEP, 0.1, 0.01, gain, 0.2)
+    assert band_figures(tmp_path)["s21_min_5g_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+
+
+def test_band_edges_need_the_whole_band(tmp_path):
+    sweep = np.linspace(2.3e9, 5.3e9, 301)
+    write_sp(tmp_path / "sp.dat", sweep, 0.1, 0.01, 2.0, 0.2)
+    with pytest.raises(ReductionError, match="does not cover"):
+        band_figures(tmp_path)
+
+
+@pytest.mark.parametrize("with_coil, shorted", [(4.0, 2.0), (2.0, 4.0)])
+def test_l3_gain_has_the_sign_of_the_difference(tmp_path, with_coil, shorted):
+    write_sp(tmp_path / "sp.dat", BAND_SWEEP, 0.1j, 0.01, with_coil, 0.2)
+    write_sp(tmp_path / "sp_l3short.dat", BAND_SWEEP, 0.1j, 0.01, shorted, 0.2)
+    figures = l3_figures(tmp_path)
+    expected = 20 * math.log10(with_coil / shorted)
+    assert figures["l3_gain_2g44_db"] == pytest.approx(expected, abs=1e-9)
+    assert figures["l3_gain_5g2_db"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_l3_gain_needs_the_shorted_run(tmp_path):
+    write_sp(tmp_path / "sp.dat", BAND_SWEEP, 0.1j, 0.01, 4.0, 0.2)
+    with pytest.raises(ReductionError, match="sp_l3short.dat"):
+        l3_figures(tmp_path)

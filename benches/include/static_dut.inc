@@ -1,5 +1,6 @@
 * the top level with its logic held by dc sources, set by the parameters c5 to c0, hf and en
 .include cells.inc
+.include iref_sink.inc
 
 * supplies
 vddrf vdd_rf 0 {vdd}
@@ -24,9 +25,10 @@ rhf shf half 1k
 ren sen cal_en 1k
 rst strobe 0 1k
 
-* reference sink, 500 ua with 1 megohm
-iiref iref 0 500u
-riref iref 0 1meg
+* reference sink, 500 ua through the mirror
+vmiref iref sink_out 0
+iiref 0 iref_in 500u
+xsink sink_out iref_in 0 iref_sink
 
 xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 xbcmp cmp_load cmp vdd 0 sg13g2_buf_1

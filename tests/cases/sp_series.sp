@@ -7,5 +7,8 @@ sp lin 60 0.1e9 6e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+alter rseries = 25
+sp lin 60 0.1e9 6e9
+wrdata sp_l3short.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

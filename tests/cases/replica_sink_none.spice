@@ -1,0 +1,2 @@
+* no replica cell, only a stray resistor
+rstray spare 0 1k
