@@ -27,7 +27,7 @@ xm1_13 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_14 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_15 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_16 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
-* ls sets the real part near 50 ohm at 2.44 GHz and 40 ohm at 5.2 GHz, where the coil losses add
+* ls puts the input near 49 ohm at 2.44 GHz and 32 ohm at 5.2 GHz at tt, the best balance of the two matches over the corners
 xls s1 vss coil l=0.166n
 
 * m2, 64 fingers of 6.4 um by 0.13 um: low vgs2 leaves m1 its headroom
