@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was drawn, and again later from the
-plan and the specification alone. Each finding below names the case that
+The plan was reviewed before any circuit was drawn, again later from the
+plan and the specification alone, and once more after the first circuit (V1 to
+V6, DR8 to DR11). Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -38,13 +39,10 @@ entry says otherwise.
      - Opening the iref switch against the 500 uA sink drives the pin towards
        -500 V, and an NMOS switch turns back on below about -0.5 V.
      - high
-     - iref is steered, never opened. An NMOS holds the pin at vss while
-       cal_en is low, and it closes before the series switch opens. Benches
-       ramp the sink with vdd.
-     - function ``iref_min_v`` (``iref_pin_min`` row, at least -0.1 V) and
-       ``power_mw`` with the sink on. While vdd is below about 0.5 V the pin
-       still falls below -0.1 V (the comparator's ramp testbench), which is
-       listed as open.
+     - iref is never opened or steered. It feeds the PMOS reference diode,
+       which stays on (see V1). The benches' sink is a kit NMOS mirror (V4).
+     - function ``iref_min_v`` (``iref_pin_min`` row, at least -0.1 V over
+       the whole run, ramp included) at every corner
    * - DR4
      - The random terms were undercounted once the kit's length mismatch, the
        mobility term and the comparator loads were added (8.8 percent at
@@ -97,10 +95,89 @@ entry says otherwise.
      - The DAC reference follows vdd, so a supply or temperature change after
        calibration moves M1's current with no new calibration.
      - high
-     - Not fixed yet. A DC run of the whole bias chain at tt confirmed it:
-       calibrated at 1.32 V (code 13), M1 falls to 5.3 mA at 1.08 V, and
-       calibrated at 1.08 V (code 37), it rises to 12.0 mA at 1.32 V. Between
-       -40 C and 85 C the move is about 5 percent. It needs a
-       supply-independent DAC reference and a bench that calibrates at one
-       end of the ranges and measures at the other.
-     - listed as open in the project's pending list
+     - Fixed by V1.
+     - drift (``drift_s21`` row, ``drift_current`` printed) at every corner
+   * - V1
+     - Calibrated at 1.32 V, M1 fell from 8 to 5.3 mA at 1.08 V with the code
+       frozen, because the DAC reference was (vdd - VSG)/R.
+     - high
+     - iref enters a PMOS reference diode that stays on, and every DAC cell
+       mirrors it. The base cell is 0.86 of iref, the LSB 0.64 percent and
+       the full code 1.26 of iref, from the operating points at the five
+       corners and the crossings.
+     - drift (``drift_s21`` row) at every corner and at the crossings;
+       function ``code_margin`` row
+   * - V2
+     - S21 at 5.2 GHz was 10.29 dB at ss_hot and 9.65 dB at ff, 85 C,
+       1.08 V, and L3 added only 0.37 dB there.
+     - high
+     - See DR10 and DR11. The least S21 at 5.2 GHz over the locked corners is
+       now about 10.6 dB, short of the 11 dB aim, as the README states.
+     - sparam (``s21_5g2`` row; ``l3_gain_2g44_db`` and ``l3_gain_5g2_db``
+       printed); crossings configuration at ff, 85 C, 1.08 V
+   * - V3
+     - The stability bench swept every code with cal_en low only, while the
+       search runs with cal_en high and the replica and comparator on.
+     - medium
+     - The 64 half-off states are swept with cal_en high and strobe low, the
+       64 half-on states with cal_en low. A missing state fails the reduction.
+     - stability (``k_min``, ``mu_min``, ``cascode_loop`` rows); tests of the
+       reduction
+   * - V4
+     - The ideal sink ramped with vdd pulled the iref pin to -0.43 V (tt) and
+       -0.64 V (ss_cold) while vdd was below 0.5 V, which no real sink does.
+     - medium
+     - Every bench's reference is a cascoded kit NMOS mirror fed by an ideal
+       current, with its 1 Mohm. A plain mirror was tried first and gave 16 to
+       22 percent more current at the pin's voltage than at its diode.
+     - function ``iref_pin_min`` row over the whole run
+   * - V5
+     - The crossings of the specification's ranges were not run, and ff at
+       85 C and 1.08 V missed S21 at 5.2 GHz.
+     - medium
+     - A configuration of its own (ss with bcs passives, ff with wcs
+       passives, ff at 85 C and 1.08 V) runs the short benches with the
+       specification's rows, and ``make crossings`` writes its table.
+     - ``signoff run`` of the crossings configuration in CI; the crossings
+       table in the documentation
+   * - V6
+     - S21 fell 2 dB across 2.400 to 2.4835 GHz at tt, and S22 at 2.44 GHz was
+       -2 to -5 dB.
+     - low
+     - The sparam bench prints the least S21 and the greatest S11 over both
+       WLAN bands and S22 at both centres. They are not rows.
+     - sparam (printed), README
+   * - DR8
+     - A PMOS copy of iref into an NMOS mirror leaves the copy in triode at
+       1.08 V and ss_cold, so M1 would calibrate 10 to 15 percent low.
+     - high
+     - The copy sources its current into the sense node, where the replica
+       sinks its own, and only the difference flows in a 1 kohm resistor to a
+       level of 0.75 vdd. The copy has 160 fingers against the diode's 156 for
+       its smaller VSD.
+     - comparator configuration (``comparator_offset`` row within 2 percent
+       at tt, ss_cold and ff_hot, on the extraction), function
+       ``i_error_pct`` at every corner, calibration mismatch row
+   * - DR9
+     - The DAC cells' VSD and M1's VDS (VG2 = 0.95 vdd) still move with vdd
+       after calibration, below a case that already gave 9.65 dB.
+     - high
+     - Bounded, not removed. The DAC cells are 1 um long. C3 became an RF
+       ground, which gave about 1 dB in both bands. The drift bench prints VG2
+       and M1's VDS at every combination.
+     - drift (``drift_s21`` row, ``drift_current`` printed) at every corner
+   * - DR10
+     - C3 = 2 pF in series with L3 left a capacitive gate branch in both
+       bands, so the boost factor was below 1.
+     - high
+     - C3 is 30 pF. The input match, Ls, the output tap and C5 were tuned again
+       over the corners. A planted fault (Ls entered as 1.66 nH) checks that
+       the sparam bench catches a slip in the core.
+     - sparam (``s21_5g2`` row and its planted fault), stability
+   * - DR11
+     - With the L3 and Cgs2 resonance at 15 GHz or above, the boost at
+       5.2 GHz is at most about 1 dB.
+     - medium
+     - L3 is 0.16 nH (resonance near 15.5 GHz). Larger values gave more gain
+       but K fell below 1 at code 63 with cal_en high.
+     - sparam (L3 enhancement printed), stability rows at every corner

@@ -16,13 +16,14 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 ## Block diagram
 
 ```
- rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS (vdd - VSG)/R reference,
+ rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS cells mirroring the reference diode,
                                               M1 -- Ls -- vss            base + 6 binary + half-LSB cells,
                                               M2 (gate: L3, C3, R2)      diode replica of M1 (1:16), CD, RB
  rfout <- output network (dual band, notch) <- M2 drain       cascode_bias: rppd divider -> VG2
 
- VG1, VG2 -> replica (1:16 of M1 and M2, enable switch) -> irep -> comparator <- iref (500 uA sink)
-              comparator: rppd loads, NMOS preamp, StrongARM latch, SR latch -> cmp
+ iref (500 uA sink) -> comparator: PMOS reference diode, always on -> gate of every DAC cell
+ VG1, VG2 -> replica (1:16 of M1 and M2, enable switch) -> irep <- PMOS copy of iref (comparator)
+              comparator: 1 kohm from irep to a 0.75 vdd level, NMOS preamp, StrongARM latch, SR latch -> cmp
  cal_fsm (SystemVerilog SAR, 10 MHz) -> code[5:0], half, cal_en, strobe -> kit buffers -> bias_dac, replica, comparator
 ```
 
@@ -144,16 +145,16 @@ of the development machine.
 
 ## Blocks
 
-| Cell | File | Contents |
-|---|---|---|
-| coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC |
-| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls, M2 (64 fingers of 6.4 um by 0.13 um), L3, C3, R2, the input and output networks with their notches, DC blocks |
-| cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.95 vdd |
-| bias_dac | cells/bias_dac.spice | PMOS reference, base cell (28 units), binary cells (1 to 32 units), half-LSB cell, diode replica of M1 with 16 times Ls's DC resistance in rsil, CD, RB |
-| replica | cells/replica.spice | four M1 fingers, 16 times Ls's DC resistance in rsil, four M2 fingers at VG2, PMOS enable switch |
-| comparator | cells/comparator.spice | matched rppd loads, iref steering, resistor-loaded NMOS preamp, StrongARM latch, SR latch |
-| haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them |
-| cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, 33 cycles from reset release to done |
+| Cell | File | Contents | View in the sign-off |
+|---|---|---|---|
+| coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
+| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.166 nH), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.16 nH), C3 (30 pF), R2, the input and output networks with their notches, DC blocks | schematic with estimated wire loads |
+| cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.95 vdd | schematic |
+| bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate: base cell (134 fingers), binary cells (1 to 32 fingers), half-LSB cell, diode replica of M1 with rsil in its source, CD, RB | extracted layout (layout/bias_dac.py) |
+| replica | cells/replica.spice | four M1 fingers, rsil in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
+| comparator | cells/comparator.spice | PMOS reference diode on iref (156 fingers) and its copy into irep (160 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
+| haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them | schematic |
+| cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, 33 cycles from reset release to done | d_cosim in the transient benches |
 
 ## Ports
 
@@ -164,7 +165,7 @@ of the development machine.
 | vss | ground | 0 | substrate and return |
 | rfin | input | 50 ohm, AC coupled | RF input |
 | rfout | output | 50 ohm, AC coupled | RF output |
-| iref | input | 500 uA sink | calibration reference, held at vss while cal_en is low |
+| iref | input | 500 uA sink, compliance to 0.25 V | reference, always on: it sets the DAC cells and, while cal_en is high, the comparator's copy |
 | code5 to code0, half, cal_en, strobe | input | CMOS | from cal_fsm |
 | cmp | output | CMOS | high when the replica current exceeds iref |
 

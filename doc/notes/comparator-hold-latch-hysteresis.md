@@ -17,3 +17,5 @@ xba2 and xbb1, xbb2). In reset both first inverters are in the same state, so
 the regenerating nodes see equal loads whatever the hold latch holds. The hold
 latch is still a NAND pair. The wrong decisions that remained after this
 change came from kickback (comparator-kickback.md).
+
+The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.

@@ -37,3 +37,7 @@ The -0.1 V limit is therefore unmet during the first part of the ramp, worst
 at ss_cold, where the pin reaches -0.64 V and its junction to the substrate
 starts to conduct. It is met at every corner once vdd exceeds 0.51 V, and
 whenever cal_en is low at full supply.
+
+The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.
+
+With the pin on the reference diode and the benches' sink a kit NMOS mirror, the pin sits at vdd - VSG once the supply is up and never falls below 0 V during the ramp (function bench at tt, iref_min_v = 0 V at t = 0), so the row is met over the whole run.

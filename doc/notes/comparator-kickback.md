@@ -24,3 +24,5 @@ vss they carried gate current after calibration, and the idle supply current
 at ff_hot rose from 0.24 uA to 0.63 uA. On en_b they have no voltage across
 the oxide once cal_en is low, and during calibration en_b is held at vss by
 its inverter.
+
+The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.

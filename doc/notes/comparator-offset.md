@@ -49,3 +49,5 @@ deviation of 0.59 mV, and the trip current a standard deviation of 0.30
 percent, inside the 0.45 percent that the current budget gives the comparator
 with its loads. Seeds 11 to 30 were run as well, and over all 30 the figures
 are 0.56 mV and 0.28 percent.
+
+The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.

@@ -14,3 +14,5 @@ value and prints run_complete for the same reason, because measures over a
 window past the end of a short run read 0 instead of failing. No search
 failed in the 30 samples run since. The offset figures of the first design in
 comparator-offset.md came from the earlier search and may contain such a run.
+
+The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.
