@@ -85,20 +85,4 @@ xbb2 sb_b db vdd vss comparator_inv
 xs1 q sa_b qb vdd vss comparator_nand2
 xs2 qb sb_b q vdd vss comparator_nand2
 xo cmp qb vdd vss comparator_inv wn=1u wp=2u ; fan-out of a few gates
-
-* wire loads
-xw1 irep vss cparasitic c=5f
-xw2 level vss cparasitic c=5f
-xw3 iref vss cparasitic c=5f
-xw4 pre_a vss cparasitic c=3f
-xw5 pre_b vss cparasitic c=3f
-xw6 tail vss cparasitic c=2f
-xw7 nbias vss cparasitic c=2f
-xw8 xa vss cparasitic c=2f
-xw9 xb vss cparasitic c=2f
-xw10 out_a vss cparasitic c=2f
-xw11 out_b vss cparasitic c=2f
-xw12 clk vss cparasitic c=4f
-xw14 cmp vss cparasitic c=3f
-
 .ends comparator

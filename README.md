@@ -106,13 +106,18 @@ needs matplotlib. The dotted lines mark 2.44 and 5.2 GHz.
 ## Fresh machine
 
 The PDK must be in `$PDK_ROOT/ihp-sg13g2`, with ngspice 45 (OSDI and d_cosim),
-Icarus Verilog and `signoff` on the path. Python needs numpy and pytest
+Icarus Verilog, KLayout (with its Python module), Magic, Netgen and `signoff`
+on the path. Python needs numpy and pytest
 (`python3 -m pip install numpy pytest`).
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws bias_dac, replica and comparator with the kit's PCells into build/gds/ |
+| `make rules` | runs the project's own LU.b and wide-metal spacing scripts on every GDS in build/gds/ |
 | `make function` | builds the logic and runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
-| `make test` | builds the logic and runs the tests of the reductions, the logic's d_cosim link and the bench decks |
+| `make test` | builds the logic and runs the tests of the reductions, the rule scripts, the block decks, the logic's d_cosim link and the bench decks |
+| `make crossings` | runs the crossings configuration and writes doc/crossings.rst |
+| `make layout-png` | renders the drawn blocks into doc/layout_BLOCK.png (tools/plot_layout.py) |
 
 `make gmid` writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into
 build/gmid from the kit's models, and `python3 tools/finger_length.py build/gmid`
