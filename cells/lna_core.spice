@@ -1,8 +1,8 @@
 * cascode core with the common-gate coil l3
 .subckt lna_core rfin rfout vg1 vg2 vdd_rf vss
 
-* input dc block, 4.2 pF, part of the 2.44 GHz match
-xcin rfin nin cap_cmim w=52.9u l=52.9u
+* input dc block, 4.5 pF, part of the 2.44 GHz match
+xcin rfin nin cap_cmim w=55u l=55u
 
 * input notch at 3.2 GHz, inductive at 2.44 GHz and capacitive at 5.2 GHz
 xl1 nin ng1a coil l=2.54n
@@ -28,7 +28,7 @@ xm1_14 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_15 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_16 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 * ls puts the input near 49 ohm at 2.44 GHz and 32 ohm at 5.2 GHz at tt, the best balance of the two matches over the corners
-xls s1 vss coil l=0.166n
+xls s1 vss coil l=0.164n
 
 * m2, 64 fingers of 6.4 um by 0.13 um: low vgs2 leaves m1 its headroom
 xm2_1 d2 g2 d1 vss sg13_lv_nmos w=25.6u l=0.13u ng=4 rfmode=1
@@ -57,13 +57,13 @@ xc3 g2c vss cap_cmim w=141u l=141u
 xr2 vg2 g2c vss rppd w=1u l=19u b=0 ; 5 kohm
 
 * output load, resonates with the drain at both bands with the notch branch
-xld vdd_rf d2 coil l=3.02n
+xld vdd_rf d2 coil l=2.985n
 xc5 d2 vss cap_cmim w=7.34u l=7.34u ; 81 fF, sets the upper resonance at 5.2 GHz
-* output notch at 3.5 GHz, series lc to vss; 5 nH is the longest coil, for the least loss at both bands
-xl4 d2 n4 coil l=5n
+* output notch at 3.4 GHz, series lc to vss; the long coil keeps the branch light at both bands
+xl4 d2 n4 coil l=5.25n
 xc4 n4 vss cap_cmim w=16.55u l=16.55u
-* 0.40 pF series tap to the 50 ohm load
-xcout d2 rfout cap_cmim w=16.33u l=16.33u
+* 0.43 pF series tap to the 50 ohm load
+xcout d2 rfout cap_cmim w=17u l=17u
 
 * estimated wire loads
 xw1 vg1 vss cparasitic c=20f
