@@ -30,9 +30,13 @@ resonance at 15 GHz or above without damping. The sparam bench then prints an
 L3 enhancement of 0.08 to 0.11 dB at 2.44 GHz and 0.31 to 0.42 dB at 5.2 GHz
 over the five corners and the crossings.
 
-S21 at 5.2 GHz is then 10.64 dB at ss_hot and 10.65 dB at ff, 85 C and
-1.08 V, against the aim of 11 dB. What limits it is the detuning of both
-matches by the 10 percent cap corners together with the slow devices' lower
-gain. A 20 percent higher reference current (600 uA) added 0.1 dB at ss_hot and
-0.4 to 0.6 dB at the ff corners, and was not taken, because it moves the codes
-towards the upper rail at the slow corners.
+With L3 at 0.16 nH, a last search that also took in the crossings of ss with
+bcs passives and ff with wcs passives (crossing-ss-bcs.md) set Cin to 4.5 pF,
+Ls to 0.164 nH, Ld to 2.985 nH, L4 to 5.25 nH and the output tap to 0.43 pF.
+S21 at 5.2 GHz is then 10.50 dB at ss_hot and 10.33 dB at ss with bcs passives,
+and S21 at 2.44 GHz 10.63 dB at ss_hot, against the aim of 11 dB at 5.2 GHz.
+What limits it is the detuning of both matches by the 10 percent cap corners
+together with the slow devices' lower gain at 85 C. A 20 percent higher
+reference current (600 uA) added 0.1 dB at ss_hot and 0.4 to 0.6 dB at the ff
+corners, and was not taken, because it moves the codes towards the upper rail
+at the slow corners.
