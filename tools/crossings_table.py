@@ -16,7 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 VERDICTS = ("PASS", "OPEN", "FAIL")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {
-    "schematic": "the schematic (transistors, the kit's passive devices, estimated wire loads and the lumped coil model, no layout extracted)",
+    "schematic": ("the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, "
+                  "estimated wire loads and the lumped coil model) with the configured extractions of the drawn blocks"),
+    "configured": "the capacitance-only extractions of the drawn blocks (bias_dac, replica, comparator)",
 }
 
 

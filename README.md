@@ -103,6 +103,37 @@ the sparam and noise runs of the same CI run (schematic), drawn by
 `python3 tools/plot_sparams.py SPARAM_RUN NOISE_RUN doc/sparams_tt.png`, which
 needs matplotlib. The dotted lines mark 2.44 and 5.2 GHz.
 
+## Drawn blocks
+
+bias_dac, replica and comparator are drawn by one KLayout script each, from the
+kit's PCells placed one at a time and wires placed by the script. Each has a
+configuration of its own (signoff/bias_dac.toml, signoff/replica.toml,
+signoff/comparator.toml) with tt and two extreme corners, the kit's DRC deck,
+LVS by Magic and Netgen, a capacitance-only extraction and one row simulated on
+that extraction. In signoff/lna.toml and signoff/crossings.toml the three blocks
+are simulated from the same extractions. The coils, the LNA core and the VG2
+divider stay schematic.
+
+| Block | Matching | Row on the extraction | Limit |
+|---|---|---|---|
+| bias_dac | 197 unit fingers in a common-centroid array with a ring of dummies, the diode replica of M1 at its centre | largest step between adjacent codes | at most 1.5 mean steps |
+| replica | four M1 and four M2 fingers interdigitated abbaabba between dummies | replica current against a sixteenth of M1's | at most 1.5 % |
+| comparator | reference diode and its copy in common centroid with dummies, input pair ABBA, loads abba between dummy resistors | trip point against the iref pin's current | within 2 % |
+
+RESULTS_DRAWN
+
+LU.b (every N+ area within 20 um of a substrate tie) and the wide-metal spacing
+rules are also measured by the project's own scripts (tools/rules/, `make rules`),
+because the analog configurations have no setting for own decks. CI runs them on
+every drawn block.
+
+![bias_dac](doc/layout_bias_dac.png)
+![replica](doc/layout_replica.png)
+![comparator](doc/layout_comparator.png)
+
+The pictures are drawn by `make layout-png` (tools/plot_layout.py) from the
+GDS files that `make layout` writes.
+
 ## Fresh machine
 
 The PDK must be in `$PDK_ROOT/ihp-sg13g2`, with ngspice 45 (OSDI and d_cosim),
@@ -178,12 +209,20 @@ of the development machine.
 
 | Bench | Deck | Reduction | Figures |
 |---|---|---|---|
-| sparam | benches/sparam.sp | `python3 -m haltrim.post sparam` | s21, s11 and s22 at 2.44 and 5.2 GHz after a trim search on the preamp's DC sign |
+| sparam | benches/sparam.sp | `python3 -m haltrim.post sparam` | after an op-based trim search on the preamp's DC sign: S21, S11 and S22 at 2.44 and 5.2 GHz, the least S21 and greatest S11 over 2.400 to 2.4835 GHz and 5.15 to 5.35 GHz, and the L3 enhancement (S21 less S21 with L3 shorted by a milliohm across it, same operating point) at both bands |
 | noise | benches/noise.sp | `python3 -m haltrim.post noise --noiseless-source` | nf at both bands, from .noise, referred to T0 = 290 K |
-| stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states, least conductance at M2's source where its susceptance crosses zero, to 40 GHz |
-| function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage |
+| stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states (the 64 half-off states with cal_en high and strobe low, as the search visits them, and the 64 half-on states with cal_en low), least conductance at M2's source where its susceptance crosses zero, to 40 GHz |
+| function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage over the whole run |
 | calibration | benches/calibration.sp | `python3 -m haltrim.post calibration ...` | current error before and after calibration, for the mismatch samples |
+| drift | benches/drift.sp | `python3 -m haltrim.post drift` | the trim search at the corner's own supply and temperature, then with the code frozen at 1.08 and 1.32 V and -40 and 85 C: S21 at both bands, M1's current, VG2 and M1's VDS |
 | linearity | benches/linearity.sp | `python3 -m haltrim.post linearity ...` | IIP3 near 2.44 GHz from two input levels |
+| comparator_offset | benches/comparator_offset.sp | in the deck | trip point of the replica current as a ratio of the iref pin's current, by bisection with the latch |
+| dac_step | benches/dac_step.sp | in the deck | largest and smallest step between adjacent codes in mean steps, full scale and zero code against 500 uA |
+| replica_ratio | benches/replica_ratio.sp | in the deck | the replica's current against a sixteenth of M1's at the same VG1 and VG2 |
+
+Every bench's reference is a cascoded kit NMOS mirror (benches/include/iref_sink.inc)
+fed by an ideal 500 uA, with 1 Mohm from the pin to ground. It holds its current
+within about 2 percent from 0.25 V up.
 
 The noise bench holds its source and load resistors noiseless, and the
 reduction adds the source's noise at 290 K. In this ngspice a resistor's own
@@ -197,13 +236,14 @@ calibration.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
+| layout/ | one KLayout script a drawn block, and the shared placing and wiring helpers |
 | rtl/ | cal_fsm and its d_cosim wrapper |
-| benches/ | the sign-off decks, benches/include/ the XSPICE link to cal_fsm, benches/blocks/ block testbenches run by hand |
+| benches/ | the sign-off decks, benches/include/ the reference sink, the static top level and the XSPICE link to cal_fsm |
 | haltrim/ | reductions of the decks' wrdata output |
-| tools/ | gm/ID tables and the finger-length comparison |
-| tests/ | tests of the reductions and the d_cosim link, with inputs in tests/cases/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| tools/ | gm/ID tables, the finger-length comparison, the crossings table, the layout pictures, and tools/rules/ the project's own LU.b and wide-metal scripts |
+| tests/ | tests of the reductions, the rule scripts, the block decks and the d_cosim link, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the copy of the locked limits and the pending list |
+| doc/ | design review table, design notes, the crossings table and the pictures |
 
-pytest and numpy come from PyPI, and matplotlib too for the plot only.
+pytest and numpy come from PyPI, and matplotlib too for the S-parameter plot only.
 Nothing else is installed beyond the tools listed under Fresh machine.
