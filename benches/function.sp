@@ -30,7 +30,8 @@ xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done c
 
 xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 
-* tones at 2.44 and 5.2 ghz and one at the notch, -30 dbm each
+* tones at 2.44 and 5.2 ghz and one at the notch, -30 dbm each; read over 20 to 45 ns
+* after they start, 25 ns holding whole periods of all three (61, 130 and 88)
 vt1 src t1 sin(0 {atone} 2.44g {tones})
 vt2 t1 t2 sin(0 {atone} 5.2g {tones})
 vt3 t2 0 sin(0 {atone} 3.52g {tones})
@@ -43,7 +44,7 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfout) v(src)
-tran 1n 5.6u 0 1n
+tran 1n 5.545u 0 1n
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)

@@ -58,10 +58,11 @@ xr2 vg2 g2c vss rppd w=1u l=19u b=0 ; 5 kohm
 
 * output load, resonates with the drain at both bands with the notch branch
 xld vdd_rf d2 coil l=2.985n
-xc5 d2 vss cap_cmim w=7.34u l=7.34u ; 81 fF, sets the upper resonance at 5.2 GHz
-* output notch at 3.4 GHz, series lc to vss; the long coil keeps the branch light at both bands
-xl4 d2 n4 coil l=5.25n
-xc4 n4 vss cap_cmim w=16.55u l=16.55u
+xc5 d2 vss cap_cmim w=6.8u l=6.8u ; 70 fF, sets the upper resonance at 5.2 GHz
+* output notch at 3.4 GHz, series lc to vss; 5 nH, the longest coil the model allows,
+* keeps the branch light at both bands; c4 balances 2.44 GHz at ss_hot against 5.2 GHz at ss with bcs caps
+xl4 d2 n4 coil l=5n
+xc4 n4 vss cap_cmim w=16.96u l=16.96u
 * 0.43 pF series tap to the 50 ohm load
 xcout d2 rfout cap_cmim w=17u l=17u
 

@@ -17,7 +17,16 @@ Attempts, each run with the sparam deck at the calibrated code of every corner
 | 2 | input match, Ls, L3, C5 and the output tap searched over the locked corners and ff at 1.08 V | 10.03 dB | L3 at 0.183 nH puts its resonance below 15 GHz; with L3 at 0.16 nH, 9.97 dB |
 | 3 | the same search with ss_bcs included and L3 fixed at 0.16 nH, stopped after three steps | 10.05 dB | S21 at 2.44 GHz at ss_hot fell from 11.08 to 10.74 dB |
 | 4 | attempt 3 continued over all five corners and the three crossings, Cin, Ls, Ld, L4 and the output tap moved | 10.33 dB | S21 at ss_hot fell to 10.63 dB at 2.44 GHz and 10.50 dB at 5.2 GHz |
+| 5 | attempt 4 broke the plan's bound of 5 nH on every coil (the coil model has no self-resonance) with L4 at 5.25 nH; L4 back to 5 nH, then Ld, C5, C4 and the output tap searched against ss_hot and ss_bcs | 10.20 dB | S21 at 2.44 GHz at ss_hot 10.22 dB, 5.2 GHz there 10.62 dB |
 
-Fix: the design takes attempt 4, which meets every row at every corner and
-crossing with at least 0.33 dB of S21 to spare, in place of more margin at the
-locked corners alone.
+Attempt 5 ran the sparam deck by `signoff sim` at ss_hot (signoff/lna.toml) and
+at ss_bcs (signoff/crossings.toml), one corner a run, schematic, from a
+coordinate search outside the project. C4 sets the trade: at 16.55 um S21 at
+2.44 GHz at ss_hot was 11.50 dB and S21 at 5.2 GHz at ss_bcs 9.94 dB, at
+17.21 um 9.40 and 10.32 dB. Ld at 2.925 to 3.045 nH, C5 at 6.4 to 7.2 um and the
+output tap at 16.5 to 17.5 um each lowered the lesser of the two.
+
+Fix: the design takes attempt 5, the balance of the two corners with L4 at the
+coil bound: C4 of 16.96 um, C5 of 6.8 um, Ld 2.985 nH and the 0.43 pF tap. It
+meets every S21 row with about 0.2 dB to spare, less than attempt 4's 0.33 dB,
+and keeps the coil model inside its range.
