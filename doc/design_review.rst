@@ -111,8 +111,8 @@ entry says otherwise.
      - S21 at 5.2 GHz was 10.29 dB at ss_hot and 9.65 dB at ff, 85 C,
        1.08 V, and L3 added only 0.37 dB there.
      - high
-     - See DR10 and DR11. The least S21 at 5.2 GHz is now about 10.5 dB over
-       the locked corners and 10.3 dB at the crossings, short of the 11 dB
+     - See DR10 and DR11. The least S21 at 5.2 GHz is now 10.62 dB over
+       the locked corners and 10.20 dB at the crossings, short of the 11 dB
        aim, as the README states.
      - sparam (``s21_5g2`` row; ``l3_gain_2g44_db`` and ``l3_gain_5g2_db``
        printed); crossings configuration at ff, 85 C, 1.08 V

@@ -111,3 +111,26 @@ def test_garbled_report(case):
     report = case / "run" / "report.json"
     report.write_text(report.read_text()[:40])
     assert_fails(case, "is not JSON")
+
+
+def test_two_sided_limit_and_two_netlists(case):
+    config = case / "crossings.toml"
+    config.write_text(config.read_text() + """
+[[spec]]
+name = "comparator_offset"
+figure = "comparator_offset.offset_pct"
+min = -2
+max = 2
+unit = "%"
+about = "trip point against the pin's current"
+""")
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "comparator_offset,ss_bcs,-2.5,%,configured\n"
+                      "comparator_offset,ff_lowv,1.5,%,configured\n")
+    result, out = make_table(case)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert cells(text, "trip point against the pin's current") == ["from -2 to 2 %", "-2.50 %, missed", "1.50 %, met"]
+    assert "The figures of ``comparator_offset`` come from the drawn block alone" in text
+    assert "The figures of ``s21_5g2``, ``nf_2g44``, ``drift_current`` come from the schematic" in text
+    assert "Every figure comes from" not in text

@@ -17,8 +17,9 @@ VERDICTS = ("PASS", "OPEN", "FAIL")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {
     "schematic": ("the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, "
-                  "estimated wire loads and the lumped coil model) with the configured extractions of the drawn blocks"),
-    "configured": "the capacitance-only extractions of the drawn blocks (bias_dac, replica, comparator)",
+                  "estimated wire loads and the lumped coil model) with the drawn blocks from their configured "
+                  "extractions"),
+    "configured": "the drawn block alone, from its capacitance-only extraction",
 }
 
 
@@ -95,8 +96,8 @@ def read_values(path, corners, rows):
 
 
 def commit_line(out):
-    # the table itself does not count as a change
-    spec = ["--", "."]
+    # the table and this script, which only writes it, do not count as a change of the run
+    spec = ["--", ".", f":!{Path(__file__).resolve().relative_to(ROOT)}"]
     try:
         spec.append(f":!{Path(out).resolve().relative_to(ROOT)}")
     except ValueError:
@@ -113,6 +114,8 @@ def commit_line(out):
 
 def limit_text(row):
     unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"from {row['min']:g} to {row['max']:g} {unit}".strip()
     if "min" in row:
         return f"at least {row['min']:g} {unit}".strip()
     if "max" in row:
@@ -158,8 +161,17 @@ def render(corners, rows, values, verdict, commit, config_path):
                               f"against a limit of {limit_text(row)}.")
         body.append(cells)
 
-    kinds = sorted({netlist for _, _, netlist in values.values()})
-    source = "; ".join(NETLISTS.get(kind, kind) for kind in kinds)
+    rows_of = {}
+    for row in rows:
+        for where in corner_names:
+            rows_of.setdefault(values[row["name"], where][2], [])
+            if row["name"] not in rows_of[values[row["name"], where][2]]:
+                rows_of[values[row["name"], where][2]].append(row["name"])
+    if len(rows_of) == 1:
+        sources = [f"Every figure comes from {NETLISTS.get(next(iter(rows_of)), next(iter(rows_of)))}."]
+    else:
+        sources = [f"The figures of {', '.join(f'``{name}``' for name in names)} come from {NETLISTS.get(kind, kind)}."
+                   for kind, names in sorted(rows_of.items())]
 
     lines = ["Crossings", "=========", ""]
     lines += [
@@ -183,7 +195,7 @@ def render(corners, rows, values, verdict, commit, config_path):
         lines += ["Every row is met at every crossing."]
     lines += [
         "",
-        f"Every figure comes from {source}.",
+        *sources,
         "",
         f"Made by ``make crossings`` (``signoff run {config_path}``, which ended SIGNOFF {verdict}) at commit {commit}.",
         "This file is written by tools/crossings_table.py from that run's values and is not edited by hand.",

@@ -29,77 +29,104 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 
 ## Results at the typical corner
 
-Every figure below comes from the schematic (transistors, the kit's rppd, rhigh,
-rsil and cap_cmim devices, estimated wire loads and the lumped Q = 10 coil model),
-simulated by `signoff sim signoff/lna.toml BENCH --corner tt` at tt (1.2 V,
-27 C). Nothing is drawn or extracted yet, and no figure comes from a model.
+Every figure below comes from one `bash .ci/run` on a clean clone of this
+repository at commit 4d73159 with the shared lock beside it, from the runs at tt
+(1.2 V, 27 C) of `signoff run signoff/lna.toml`. The core, the coils, the VG2
+divider and the kit's logic cells are schematic (transistors, the kit's rppd,
+rhigh, rsil and cap_cmim devices, estimated wire loads and the lumped Q = 10
+coil model); bias_dac, replica and comparator are simulated from their
+capacitance-only extractions (see Drawn blocks). No figure comes from a model.
 
 | Figure | Specification | tt | Bench |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 14.8 dB | sparam |
-| S21 at 5.2 GHz | at least 10 dB | 11.9 dB | sparam |
-| S11 at 2.44 GHz | at most -10 dB | -27.4 dB | sparam |
-| S11 at 5.2 GHz | at most -10 dB | -12.1 dB | sparam |
-| S22 at 2.44 and 5.2 GHz | none | -3.8 and -31.2 dB | sparam |
-| NF at 2.44 GHz | at most 5.0 dB | 2.58 dB | noise |
-| NF at 5.2 GHz | at most 5.0 dB (stretch 4.0 dB) | 2.81 dB | noise |
-| least Rollett K, 0.1 to 12 GHz, all 128 DAC states | above 1 | 1.46 (code 63, 1.6 GHz) | stability |
-| least mu, 0.1 to 20 GHz, all 128 DAC states | above 1 (own row) | 1.000015 (0.1 GHz) | stability |
-| least conductance at M2's source at a resonance, to 40 GHz | above 0 (own row) | 25.8 mS | stability |
-| calibrated gain, lesser band, two concurrent tones | at least 10 dB | 11.8 dB (14.7 dB at 2.44 GHz) | function |
-| M1 current error after calibration | at most 8 % | 0.72 % | function |
-| M1 current error at the reset code, before calibration | printed | 15.5 % | function |
+| S21 at 2.44 GHz | at least 10 dB | 15.14 dB | sparam |
+| S21 at 5.2 GHz | at least 10 dB | 12.50 dB | sparam |
+| S11 at 2.44 GHz | at most -10 dB | -22.7 dB | sparam |
+| S11 at 5.2 GHz | at most -10 dB | -13.5 dB | sparam |
+| S22 at 2.44 and 5.2 GHz | none | -4.2 and -11.3 dB | sparam |
+| L3 enhancement (S21 less S21 with L3 shorted) at 2.44 and 5.2 GHz | printed | 0.10 and 0.35 dB | sparam |
+| NF at 2.44 GHz | at most 5.0 dB | 2.76 dB | noise |
+| NF at 5.2 GHz | at most 5.0 dB (stretch 4.0 dB) | 2.80 dB | noise |
+| least Rollett K, 0.1 to 12 GHz, all 128 DAC states | above 1 | 3.37 (code 63, half-LSB on, 1.6 GHz) | stability |
+| least mu, 0.1 to 20 GHz, all 128 DAC states | above 1 (own row) | 1.000024 | stability |
+| least conductance at M2's source at a resonance, to 40 GHz | above 0 (own row) | 46.7 mS | stability |
+| calibrated gain, lesser band, two concurrent tones | at least 10 dB | 12.38 dB (15.01 dB at 2.44 GHz) | function |
+| M1 current error after calibration | at most 8 % | 0.08 % | function |
+| M1 current error at the reset code, before calibration | printed | 0.51 % | function |
 | clock cycles from reset release to settled current | at most 40 | 34 | function |
-| power after calibration | at most 16 mW | 10.4 mW | function |
-| final code | at least 3 from either rail (own row) | 23 | function |
-| notch rejection, tone at 3.52 GHz | none | 32.6 dB | function |
-| least iref pin voltage after done | at least -0.1 V (own row) | -8.4 mV | function |
-| M1 current error after calibration, 10 mismatch samples | at most 8 % | 2.44 % worst | calibration |
-| M1 current error before calibration, 10 mismatch samples | printed | 13.6 to 18.3 % | calibration |
-| IIP3 at 2.44 GHz (tones at 2.42 and 2.46 GHz, -30 dBm) | at least -10 dBm (stretch) | -6.2 dBm | linearity |
+| power after calibration | at most 16 mW | 11.02 mW | function |
+| final code | at least 3 from either rail (own row) | 30 | function |
+| notch rejection, tone at 3.52 GHz | none | 28.8 dB | function |
+| least iref pin voltage over the whole run | at least -0.1 V (own row) | 0 V (at the start of the ramp) | function |
+| least S21 after calibration, code frozen, at 1.08 and 1.32 V and -40 and 85 C | at least 10 dB (own row) | 10.96 dB (5.2 GHz, 1.08 V, 85 C) | drift |
+| largest change of M1's current over the same four points | printed | 7.2 % (1.08 V, -40 C) | drift |
+| comparator trip point against the iref pin's current | within 2 % (own row) | -0.33 % | comparator_offset |
+| M1 current error after calibration, 10 mismatch samples | at most 8 % | 3.66 % worst (sample 3) | calibration |
+| M1 current error before calibration, 10 mismatch samples | printed | 0.38 to 4.31 % | calibration |
+| IIP3 at 2.44 GHz (tones at 2.42 and 2.46 GHz, -30 dBm) | at least -10 dBm (stretch) | -4.5 dBm | linearity |
 
-The typical-corner aims of the plan are met for the noise figure, S11 at
-2.44 GHz and K. S21 at 5.2 GHz (11.9 dB against 13 dB) and S11 at 5.2 GHz
-(-12.1 dB against -13 dB) fall short of them, which leaves less margin at the
-corners than planned.
+The plan's aim of at least 11 dB of S21 at 5.2 GHz at every corner, crossing and
+drift point is not reached (see below). L3 at 0.16 nH resonates with Cgs2 near
+15.5 GHz, so its enhancement stays at a third of a decibel at 5.2 GHz
+(doc/notes/c3-rf-ground.md).
 
 ## Results over the corners and the mismatch run
 
 The worst figure of each row over the five corners (and the ten mismatch
-samples where the row has them) comes from one `bash .ci/run` on a clean clone
-of this repository (commit 79a37f8, with the shared lock beside it), whose
-`signoff run signoff/lna.toml` ended SIGNOFF OPEN
-with every miss on the pending list. All come from the schematic.
+samples where the row has them) comes from the same CI run at commit 4d73159,
+whose `signoff run signoff/lna.toml` ended SIGNOFF OPEN with every miss on the
+pending list, and whose planted fault (Ls at ten times its value) was caught by
+the s21_5g2 row. Views as in the table above.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 10.44 dB | ss_hot |
-| S21 at 5.2 GHz | at least 10 dB | 10.29 dB | ss_hot |
-| NF at 2.44 GHz | at most 5.0 dB | 3.48 dB | ss_hot |
+| S21 at 2.44 GHz | at least 10 dB | 10.22 dB | ss_hot |
+| S21 at 5.2 GHz | at least 10 dB | 10.62 dB | ss_hot |
+| NF at 2.44 GHz | at most 5.0 dB | 3.78 dB | ss_hot |
 | NF at 5.2 GHz | at most 5.0 dB (stretch 4.0 dB) | 3.58 dB | ss_hot |
-| S11 at 2.44 GHz | at most -10 dB | -12.2 dB | ff_hot |
-| S11 at 5.2 GHz | at most -10 dB | -10.9 dB | ff_hot |
-| least K, 0.1 to 12 GHz, every DAC state | above 1 | 1.24 | ff_cold |
-| M1 current error after calibration | at most 8 % | 0.98 % | ss_cold |
-| the same, 10 mismatch samples at tt | at most 8 % | 2.44 % | sample 2 |
+| S11 at 2.44 GHz | at most -10 dB | -14.3 dB | ff_hot |
+| S11 at 5.2 GHz | at most -10 dB | -11.5 dB | ss_hot |
+| least K, 0.1 to 12 GHz, every DAC state | above 1 | 3.00 | ff_hot |
+| M1 current error after calibration | at most 8 % | 1.59 % | ss_cold |
+| the same, 10 mismatch samples at tt | at most 8 % | 3.66 % | sample 3 |
 | cycles to a settled current | at most 40 | 34 | every corner |
-| calibrated two-tone gain, lesser band | at least 10 dB | 10.16 dB | ss_hot |
-| final code from either rail | at least 3 (own row) | 5 | ff_hot |
-| least iref pin voltage after done | at least -0.1 V (own row) | -11 mV | ss_hot |
-| least mu, 0.1 to 20 GHz, every DAC state | above 1 (own row) | 1.00001 | ff_cold |
-| least conductance at M2's source at a resonance | above 0 (own row) | 24.1 mS | ff_hot |
-| M1 current error before calibration | printed | 66 % | ff_hot |
+| calibrated two-tone gain, lesser band | at least 10 dB | 10.10 dB | ss_hot (2.44 GHz) |
+| final code from either rail | at least 3 (own row) | 15 | ss_cold (code 48) |
+| least iref pin voltage over the whole run | at least -0.1 V (own row) | 0 V | every corner |
+| least mu, 0.1 to 20 GHz, every DAC state | above 1 (own row) | 1.000019 | ff_cold |
+| least conductance at M2's source at a resonance | above 0 (own row) | 42.9 mS | ff_hot |
+| least S21 of the drift points | at least 10 dB (own row) | 10.22 dB | ss_hot (2.44 GHz, 1.08 V, 85 C) |
+| largest current drift over the drift points | printed | 14.8 % | ss_cold (1.32 V, 85 C) |
+| comparator trip point | within 2 % (own row) | -1.87 % | ss_cold |
+| M1 current error before calibration | printed | 10.4 % | ss_cold |
+| power after calibration | at most 16 mW at tt | 12.46 mW | ff_hot (printed) |
 
-The model, the logic's own bench and its flow are not built yet, so their rows
-are open. The rows hold at the band centres. At the band edges the same run
-gives 9.1 dB of S21 at 2.48 GHz at ss_hot, and S11 above -10 dB at 2.40 GHz at
-ff_hot, which is listed as open. Outside CI, the sparam bench at ff and 85 C with vdd at 1.08 V gave
-9.65 dB of S21 at 5.2 GHz, which is listed as open.
+The crossings configuration (doc/crossings.rst) runs the short benches at ss
+with bcs passives, ff with wcs passives and ff at 85 C and 1.08 V, and meets
+every row there; its least S21 is 10.20 dB at 5.2 GHz at ss with bcs passives.
+
+The least S21 at 5.2 GHz over the corners, crossings and drift points is
+10.20 dB, against the aim of 11 dB. What limits it is the detuning of both
+matches by the 10 percent cap corners, which at ss with bcs passives adds to
+the slow devices' lower gain at 85 C, while at ss_hot the lower band is the
+weaker one; the output notch's capacitor sets the balance of the two, with L4
+at the coil model's bound of 5 nH (doc/notes/crossing-ss-bcs.md). The thinnest
+margins are the two-tone gain at ss_hot (0.10 dB above its limit), S21 at
+2.44 GHz at ss_hot (0.22 dB) and the comparator's trip point at ss_cold
+(0.13 percentage points inside its bound).
+
+The rows hold at the band centres. At the band edges the sparam bench prints
+(not rows) the least S21 over 2.400 to 2.4835 GHz and 5.15 to 5.35 GHz and the
+greatest S11 over the same ranges. Two of them fall short of the centre limits:
+the least S21 over 2.400 to 2.4835 GHz is 8.60 dB at ss_hot and 9.95 dB at ff
+with wcs passives. The least S21 over 5.15 to 5.35 GHz is 10.06 dB (ss with bcs
+passives), and the greatest S11 is -10.13 dB in the lower band (ss with bcs
+passives) and -10.45 dB in the upper band (ss_hot), all within the centre limits.
 
 ![S-parameters and noise figure at tt](doc/sparams_tt.png)
 
 The plot shows S21, S11, S22 and the noise figure at tt after calibration, from
-the sparam and noise runs of the same CI run (schematic), drawn by
+the sparam and noise runs of the same CI run, drawn by
 `python3 tools/plot_sparams.py SPARAM_RUN NOISE_RUN doc/sparams_tt.png`, which
 needs matplotlib. The dotted lines mark 2.44 and 5.2 GHz.
 
@@ -120,7 +147,20 @@ divider stay schematic.
 | replica | four M1 and four M2 fingers interdigitated abbaabba between dummies | replica current against a sixteenth of M1's | at most 1.5 % |
 | comparator | reference diode and its copy in common centroid with dummies, input pair ABBA, loads abba between dummy resistors | trip point against the iref pin's current | within 2 % |
 
-RESULTS_DRAWN
+The drawn blocks' own configurations, from the same CI run at commit 4d73159
+(each ended SIGNOFF PASS; every row figure from the block's capacitance-only
+extraction at tt, ss_cold and ff_hot):
+
+| Block | Area | Extracted wiring | DRC | LVS | Row, worst of three corners | Own rules (`make rules`) |
+|---|---|---|---|---|---|---|
+| bias_dac | 7684 um2 | 774 fF | no violation | 22 devices and 11 ports match | largest step 1.011 mean steps (ss_cold; 1.003 to 1.011) | LU.b 0, wide-metal 0 |
+| replica | 279 um2 | 37 fF | no violation | 10 devices and 6 ports match | 0.50 % (ff_hot; 0.47 to 0.50 %) | LU.b 0, wide-metal 0 |
+| comparator | 10985 um2 | 617 fF | no violation | 67 devices and 7 ports match | -1.87 % (ss_cold; -0.33 % at tt, +0.76 % at ff_hot) | LU.b 0, wide-metal 0 |
+
+The replica's planted layout fault (its finger pattern typed abbaabab) was
+caught by LVS in the same run. At the crossings the three rows give at most
+1.02 mean steps, 1.06 % and -1.14 % (doc/crossings.rst). The comparator's
+trip point at ss_cold lies 0.13 percentage points inside its bound of 2 %.
 
 LU.b (every N+ area within 20 um of a substrate tie) and the wide-metal spacing
 rules are also measured by the project's own scripts (tools/rules/, `make rules`),
@@ -164,27 +204,48 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which CI prints after every run. CI fails
 on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
-CPU time of one run at tt, one thread, on this project's development machine:
+Two planted faults come with the parts they test. Each is a patch that
+`signoff run` applies to a copy of the project, and the configuration names the
+check that must fail:
 
-| Bench | Runs in CI | CPU time a run |
-|---|---|---|
-| sparam | 5 corners | 6 s |
-| noise | 5 corners | 6 s |
-| stability | 5 corners | 165 s |
-| function | 5 corners | 249 s |
-| calibration | 10 mismatch samples at tt | 76 s |
-| linearity | tt | 159 s |
+| Patch | Slip | Configuration | Must fail |
+|---|---|---|---|
+| tests/faults/ls_decimal.patch | Ls entered as 1.64 nH instead of 0.164 nH | signoff/lna.toml | the s21_5g2 row |
+| tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba, under wiring drawn for the right one | signoff/replica.toml | lvs |
 
-CI's whole run (`bash .ci/run` on a clean clone with an empty HOME, every
-configuration, all corners and samples) took 456 s of wall time on the 8 cores
-of the development machine.
+The planted fault that must move a figure of the model, and the one in the
+logic, wait for those parts and are on the pending list.
+
+Time of one run, one thread a run, in the CI run at commit 4d73159, with all
+five configurations running side by side on the 8 cores of the development
+machine (wall time from the deck's start to its reduction's end):
+
+| Bench | Runs in CI | Time a run | Time-out |
+|---|---|---|---|
+| sparam | 5 corners, 3 crossings, the planted fault's 5 corners | 70 s at most | 10 min |
+| noise | 5 corners, 3 crossings | 73 s at most | 10 min |
+| drift | 5 corners, 3 crossings | 43 s at most | 10 min |
+| comparator_offset | 5 corners, 3 crossings, 3 corners of its own configuration | 109 s at most | the tool's default |
+| stability | 5 corners | 766 s (tt) to 1017 s (ss_hot) | 30 min |
+| function | 5 corners | 611 s (ff_hot) to 680 s (tt) | 30 min |
+| calibration | 10 mismatch samples at tt | 324 s at most | 15 min |
+| linearity | tt | 597 s | 15 min |
+
+The extracted bias_dac and comparator, with every finger a device of its own,
+set these times (doc/notes/function-bench-time-out.md). CI's whole run
+(`bash .ci/run` on a clean clone with an empty HOME, every configuration, all
+corners and samples) took 1995 s of wall time (33 minutes) on the 8 cores of the
+development machine, above the specification's aim of 30 minutes. On two cores
+the lna configuration alone would need about 100 minutes from the run times
+above (about 12400 s of runs), inside CI's limit of 120 minutes but with little
+to spare.
 
 ## Blocks
 
 | Cell | File | Contents | View in the sign-off |
 |---|---|---|---|
 | coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
-| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.166 nH), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.16 nH), C3 (30 pF), R2, the input and output networks with their notches, DC blocks | schematic with estimated wire loads |
+| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.164 nH), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.16 nH), C3 (30 pF), R2, the input and output networks with their notches, DC blocks | schematic with estimated wire loads |
 | cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.95 vdd | schematic |
 | bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate: base cell (134 fingers), binary cells (1 to 32 fingers), half-LSB cell, diode replica of M1 with rsil in its source, CD, RB | extracted layout (layout/bias_dac.py) |
 | replica | cells/replica.spice | four M1 fingers, rsil in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |

@@ -27,14 +27,16 @@ The K column comes from the stability deck restricted to codes 56 to 63 at
 0.68 pF, from the earlier L3 sweep) resonate near 15.5 GHz with 0.16 nH and near
 14.4 GHz with 0.183 nH, so L3 is 0.16 nH, the largest value that keeps the
 resonance at 15 GHz or above without damping. The sparam bench then prints an
-L3 enhancement of 0.08 to 0.11 dB at 2.44 GHz and 0.31 to 0.42 dB at 5.2 GHz
-over the five corners and the crossings.
+L3 enhancement of 0.07 to 0.12 dB at 2.44 GHz and 0.30 to 0.40 dB at 5.2 GHz
+over the five corners and the crossings in the CI run at commit 4d73159.
 
-With L3 at 0.16 nH, a last search that also took in the crossings of ss with
-bcs passives and ff with wcs passives (crossing-ss-bcs.md) set Cin to 4.5 pF,
-Ls to 0.164 nH, Ld to 2.985 nH, L4 to 5.25 nH and the output tap to 0.43 pF.
-S21 at 5.2 GHz is then 10.50 dB at ss_hot and 10.33 dB at ss with bcs passives,
-and S21 at 2.44 GHz 10.63 dB at ss_hot, against the aim of 11 dB at 5.2 GHz.
+With L3 at 0.16 nH, a search that also took in the crossings of ss with bcs
+passives and ff with wcs passives (crossing-ss-bcs.md) set Cin to 4.5 pF, Ls to
+0.164 nH, Ld to 2.985 nH and the output tap to 0.43 pF, and a last step brought
+L4 back to the coil bound of 5 nH with C4 and C5 rebalanced. In the CI run at
+commit 4d73159 (sparam bench, extracted drawn blocks, schematic core) S21 at
+5.2 GHz is 10.62 dB at ss_hot and 10.20 dB at ss with bcs passives, and S21 at
+2.44 GHz 10.22 dB at ss_hot, against the aim of 11 dB at 5.2 GHz.
 What limits it is the detuning of both matches by the 10 percent cap corners
 together with the slow devices' lower gain at 85 C. A 20 percent higher
 reference current (600 uA) added 0.1 dB at ss_hot and 0.4 to 0.6 dB at the ff
