@@ -62,8 +62,8 @@ xc5 d2 vss cap_cmim w=6.8u l=6.8u ; 70 fF, sets the upper resonance at 5.2 GHz
 * output notch at 3.4 GHz, series lc to vss; 5 nH, the longest coil the model allows,
 * keeps the branch light at both bands; c4 balances 2.44 GHz at ss_hot against 5.2 GHz at ss with bcs caps
 xl4 d2 n4 coil l=5n
-xc4 n4 vss cap_cmim w=16.96u l=16.96u
-* 0.43 pF series tap to the 50 ohm load
+xc4 n4 vss cap_cmim w=16.96u l=16.96u ; 0.434 pF, with 5 nH the notch sits at 3.42 GHz
+* 0.44 pF series tap to the 50 ohm load
 xcout d2 rfout cap_cmim w=17u l=17u
 
 * estimated wire loads

@@ -32,7 +32,7 @@ over the five corners and the crossings in the CI run at commit 4d73159.
 
 With L3 at 0.16 nH, a search that also took in the crossings of ss with bcs
 passives and ff with wcs passives (crossing-ss-bcs.md) set Cin to 4.5 pF, Ls to
-0.164 nH, Ld to 2.985 nH and the output tap to 0.43 pF, and a last step brought
+0.164 nH, Ld to 2.985 nH and the output tap to 0.44 pF, and a last step brought
 L4 back to the coil bound of 5 nH with C4 and C5 rebalanced. In the CI run at
 commit 4d73159 (sparam bench, extracted drawn blocks, schematic core) S21 at
 5.2 GHz is 10.62 dB at ss_hot and 10.20 dB at ss with bcs passives, and S21 at

@@ -20,13 +20,16 @@ Attempts, each run with the sparam deck at the calibrated code of every corner
 | 5 | attempt 4 broke the plan's bound of 5 nH on every coil (the coil model has no self-resonance) with L4 at 5.25 nH; L4 back to 5 nH, then Ld, C5, C4 and the output tap searched against ss_hot and ss_bcs | 10.20 dB | S21 at 2.44 GHz at ss_hot 10.22 dB, 5.2 GHz there 10.62 dB |
 
 Attempt 5 ran the sparam deck by `signoff sim` at ss_hot (signoff/lna.toml) and
-at ss_bcs (signoff/crossings.toml), one corner a run, schematic, from a
+at ss_bcs (signoff/crossings.toml), one corner a run, schematic core with
+the drawn blocks from their extractions, from a
 coordinate search outside the project. C4 sets the trade: at 16.55 um S21 at
 2.44 GHz at ss_hot was 11.50 dB and S21 at 5.2 GHz at ss_bcs 9.94 dB, at
 17.21 um 9.40 and 10.32 dB. Ld at 2.925 to 3.045 nH, C5 at 6.4 to 7.2 um and the
 output tap at 16.5 to 17.5 um each lowered the lesser of the two.
 
 Fix: the design takes attempt 5, the balance of the two corners with L4 at the
-coil bound: C4 of 16.96 um, C5 of 6.8 um, Ld 2.985 nH and the 0.43 pF tap. It
-meets every S21 row with about 0.2 dB to spare, less than attempt 4's 0.33 dB,
-and keeps the coil model inside its range.
+coil bound: C4 of 16.96 um, C5 of 6.8 um, Ld 2.985 nH and the 0.44 pF tap. In the
+CI run at commit 4d73159 the least S21 over the corners and crossings is
+10.20 dB (ss_bcs, 5.2 GHz), 0.2 dB above the rows' limit against attempt 4's
+0.33 dB, and the two-tone gain of the function bench at ss_hot is 10.10 dB.
+The coil model stays inside its range.

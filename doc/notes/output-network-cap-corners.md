@@ -11,4 +11,4 @@ Fix: the passives were tuned again against tt, ss_hot and ff_cold together, in
 a tuning deck outside the project, maximising the least S21 of the three with
 S11 held below -11.5 dB at each. The output notch coil is now the longest
 allowed (5 nH), which loads the drain least at both bands. The least S21 over
-the five corners in CI's signoff run is 10.3 dB (ss_hot, 5.2 GHz, schematic).
+the five corners in CI's signoff run at commit 79a37f8 is 10.3 dB (ss_hot, 5.2 GHz, schematic).
