@@ -19,32 +19,33 @@ set wr_vecnames
 
 * every code as the search visits it, half cell off with the replica and comparator on,
 * and as it stays after calibration, half cell on with both off
+* the logic levels are set with alter, which needs no reset, so the netlist is parsed once
+let supply = @vdd[dc]
 let code = 0
 while code < 64
   let half = 0
   while half < 2
-    let b = floor(code/32)
-    alterparam c5 = $&b
-    let b = floor(code/16) - 2*floor(code/32)
-    alterparam c4 = $&b
-    let b = floor(code/8) - 2*floor(code/16)
-    alterparam c3 = $&b
-    let b = floor(code/4) - 2*floor(code/8)
-    alterparam c2 = $&b
-    let b = floor(code/2) - 2*floor(code/4)
-    alterparam c1 = $&b
-    let b = code - 2*floor(code/2)
-    alterparam c0 = $&b
-    alterparam hf = $&half
-    let enable = 1 - half
-    alterparam en = $&enable
-    reset
+    let level = floor(code/32)*supply
+    alter vc5 dc = level
+    let level = (floor(code/16) - 2*floor(code/32))*supply
+    alter vc4 dc = level
+    let level = (floor(code/8) - 2*floor(code/16))*supply
+    alter vc3 dc = level
+    let level = (floor(code/4) - 2*floor(code/8))*supply
+    alter vc2 dc = level
+    let level = (floor(code/2) - 2*floor(code/4))*supply
+    alter vc1 dc = level
+    let level = (code - 2*floor(code/2))*supply
+    alter vc0 dc = level
+    let level = half*supply
+    alter vhf dc = level
+    let level = (1 - half)*supply
+    alter ven dc = level
     if code < 10
       set state = "c0{$&code}_h{$&half}"
     else
       set state = "c{$&code}_h{$&half}"
     end
-    op
     alter iprobe acmag = 0
     alter vp1 acmag = 1
     sp lin 200 0.1e9 20e9

@@ -172,7 +172,7 @@ entry says otherwise.
        bands, so the boost factor was below 1.
      - high
      - C3 is 30 pF. The input match, Ls, the output tap and C5 were tuned again
-       over the corners. A planted fault (Ls entered as 1.66 nH) checks that
+       over the corners. A planted fault (Ls entered as 1.64 nH) checks that
        the sparam bench catches a slip in the core.
      - sparam (``s21_5g2`` row and its planted fault), stability
    * - DR11
