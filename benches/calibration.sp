@@ -39,7 +39,9 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 5.7u 0 1n
+
+* the record ends 40 cycles after reset release, the limit for a settled current
+tran 1n 5.5u 0 1n
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)

@@ -14,24 +14,25 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* trim search on the preamp's dc sign, half cell off
+* trim search on the preamp's dc sign, half cell off, the logic levels set by alter
+* so that the netlist is parsed once
+let supply = @vdd[dc]
 let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
-  let b = floor(trial/32)
-  alterparam c5 = $&b
-  let b = floor(trial/16) - 2*floor(trial/32)
-  alterparam c4 = $&b
-  let b = floor(trial/8) - 2*floor(trial/16)
-  alterparam c3 = $&b
-  let b = floor(trial/4) - 2*floor(trial/8)
-  alterparam c2 = $&b
-  let b = floor(trial/2) - 2*floor(trial/4)
-  alterparam c1 = $&b
-  let b = trial - 2*floor(trial/2)
-  alterparam c0 = $&b
-  reset
+  let level = floor(trial/32)*supply
+  alter vc5 dc = level
+  let level = (floor(trial/16) - 2*floor(trial/32))*supply
+  alter vc4 dc = level
+  let level = (floor(trial/8) - 2*floor(trial/16))*supply
+  alter vc3 dc = level
+  let level = (floor(trial/4) - 2*floor(trial/8))*supply
+  alter vc2 dc = level
+  let level = (floor(trial/2) - 2*floor(trial/4))*supply
+  alter vc1 dc = level
+  let level = (trial - 2*floor(trial/2))*supply
+  alter vc0 dc = level
   op
   if v(xtop.xcmp.pre_a) < v(xtop.xcmp.pre_b)
     let code = trial
@@ -41,9 +42,9 @@ while weight >= 1
 end
 
 * calibrated state
-alterparam hf = 1
-alterparam en = 0
-reset
+let level = supply
+alter vhf dc = level
+alter ven dc = 0
 op
 print -i(vddrf)
 sp lin 240 0.1e9 12e9

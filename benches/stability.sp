@@ -10,8 +10,9 @@ cpado rfout 0 80f
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* driving-point probe at m2's source
-iprobe 0 xtop.xcore.d1 dc 0 ac 0
+* a third port at m2's source gives its driving-point impedance from the same sweep;
+* at 1 meg it moves the two-port's s-parameters by about 1e-4
+vp3 xtop.xcore.d1 0 dc 0 ac 0 portnum 3 z0 1meg
 
 .control
 set wr_singlescale
@@ -46,14 +47,9 @@ while code < 64
     else
       set state = "c{$&code}_h{$&half}"
     end
-    alter iprobe acmag = 0
-    alter vp1 acmag = 1
-    sp lin 200 0.1e9 20e9
+    sp lin 400 0.1e9 40e9
+    let zd1 = 1meg*(1 + s_3_3)/(1 - s_3_3)
     wrdata stab_{$state}.dat s_1_1 s_2_1 s_1_2 s_2_2
-    alter iprobe acmag = 1
-    alter vp1 acmag = 0
-    ac lin 400 0.1e9 40e9
-    let zd1 = v(xtop.xcore.d1)
     wrdata loop_{$state}.dat zd1
     destroy all
     let half = half + 1

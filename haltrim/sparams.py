@@ -179,11 +179,13 @@ def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
         if worst is None or k[index] < worst[0]:
             worst = (float(k[index]), code, half, float(frequency[index]))
 
-        k_wide = min(k_wide, float(k[_in_band(path, frequency, start, wide_stop)].min()))
+        # the sweep runs on to 40 GHz for the loop figures, so mu and delta stop at wide_stop
+        wide = _in_band(path, frequency, start, wide_stop)
+        k_wide = min(k_wide, float(k[wide].min()))
         mu = edwards_sinsky_mu(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
-        mu_min = min(mu_min, float(mu.min()))
+        mu_min = min(mu_min, float(mu[wide].min()))
         delta = abs(determinant(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"]))
-        delta_max = max(delta_max, float(delta.max()))
+        delta_max = max(delta_max, float(delta[wide].max()))
 
     return {
         "k_min": worst[0],

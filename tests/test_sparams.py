@@ -147,6 +147,22 @@ def test_stability_wide_band_mu_and_delta(tmp_path, wide, narrow):
     assert (figures["worst_code"], figures["worst_half"]) == narrow
 
 
+def test_stability_ignores_mu_and_delta_beyond_20_ghz(tmp_path):
+    sweep = np.append(SWEEP, [30e9, 40e9])
+    coupling = np.full(len(sweep), 0.5)
+    coupling[-1] = 0.99
+    plain = tmp_path / "plain.dat"
+    write_matched(plain, coupling, sweep)
+    text = plain.read_text()
+    for code in range(64):
+        for half in range(2):
+            (tmp_path / state_name(code, half)).write_text(text)
+    plain.unlink()
+    figures = stability_figures(tmp_path)
+    assert figures["mu_min"] == pytest.approx(2.0, abs=1e-12)
+    assert figures["delta_max"] == pytest.approx(0.5, abs=1e-12)
+
+
 def test_stability_names_a_missing_state(tmp_path):
     write_states(tmp_path)
     (tmp_path / "stab_c17_h1.dat").unlink()
