@@ -41,7 +41,10 @@ while weight >= 1
 end
 print code
 
-* calibrated state at the corner's own supply and temperature
+* calibrated state at the corner's own supply and temperature, bit 0 set again
+* because a rejected last trial leaves it high
+let b = code - 2*floor(code/2)
+alterparam c0 = $&b
 alterparam hf = 1
 alterparam en = 0
 reset

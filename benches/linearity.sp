@@ -43,7 +43,9 @@ while weight >= 1
   let weight = weight/2
 end
 
-* calibrated state
+* calibrated state, bit 0 set again because a rejected last trial leaves it high
+let b = code - 2*floor(code/2)
+alterparam c0 = $&b
 alterparam hf = 1
 alterparam en = 0
 reset

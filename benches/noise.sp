@@ -44,7 +44,9 @@ while weight >= 1
   let weight = weight/2
 end
 
-* calibrated state
+* calibrated state, bit 0 set again because a rejected last trial leaves it high
+let level = (code - 2*floor(code/2))*supply
+alter vc0 dc = level
 let level = supply
 alter vhf dc = level
 alter ven dc = 0
