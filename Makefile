@@ -6,15 +6,20 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SIM := build/signoff/lna.sim
 BLOCKS := $(basename $(notdir $(filter-out layout/common.py,$(wildcard layout/*.py))))
 
-.PHONY: all rtl gmid test function signoff crossings layout layout-png logic flow flow-png touchstone linearity-corners plots clean
+.PHONY: all rtl gmid model test function signoff crossings layout layout-png logic flow flow-png touchstone linearity-corners plots clean
 
-all: rtl gmid
+all: rtl gmid model
 
 rtl: build/cal_fsm.vvp
 
 build/cal_fsm.vvp: rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+model: build/model/haltrim_lna.osdi
+
+build/model/haltrim_lna.osdi: model/haltrim_lna.va
+	$(PYTHON) -m haltrim.model build --output $@
 
 gmid:
 	$(PYTHON) tools/gmid.py build/gmid --corner tt
@@ -61,26 +66,44 @@ plots:
 	$(PYTHON) tools/plots.py $(SPEC) doc --run "$(RUN)"
 
 # two-port files at the calibrated code for system simulation, one per corner, not committed
-touchstone: rtl layout
-	mkdir -p build/touchstone
+JOBS ?= 5
+COMMA := ,
+CORNER_LIST := $(subst $(eval) ,$(COMMA),$(CORNERS))
+
+touchstone: rtl layout model
+	signoff sim -j $(JOBS) $(CONFIG) sparam --corner $(CORNER_LIST) --out build/touchstone/sim
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) sparam --corner $$corner || exit 1; \
-	  $(PYTHON) -m haltrim.touchstone $(SIM).sparam/spec/sparam/$$corner/sp.dat build/touchstone/haltrim_lna_$$corner.s2p \
+	  $(PYTHON) -m haltrim.touchstone build/touchstone/sim/spec/sparam/$$corner/sp.dat build/touchstone/haltrim_lna_$$corner.s2p \
 	    --comment "haltrim-lna at $$corner, calibrated code, 50 ohm ports with the 80 fF pad loads" \
 	    --comment "schematic core, extracted bias_dac, replica and comparator" \
-	    --comment "made by make touchstone (signoff sim $(CONFIG) sparam --corner $$corner)" || exit 1; \
+	    --comment "made by make touchstone at commit $$(git rev-parse --short HEAD)" || exit 1; \
 	done
 
 # the linearity bench at every corner; the table is written even when a corner fails
-linearity-corners: rtl layout
+linearity-corners: rtl layout model
 	mkdir -p build/linearity
 	status=0; \
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) linearity --corner $$corner > build/linearity/$$corner.log 2>&1 || status=1; \
-	done; \
-	$(PYTHON) tools/linearity_table.py doc/linearity.rst $(foreach corner,$(CORNERS),$(corner)=build/linearity/$(corner).log) \
-	  --command "make linearity-corners" || status=1; \
+	signoff sim -j $(JOBS) $(CONFIG) linearity --corner $(CORNER_LIST) --out build/linearity/sim > build/linearity/sim.log 2>&1 || status=1; \
+	$(PYTHON) tools/linearity_table.py doc/linearity.rst $(foreach corner,$(CORNERS),$(corner)=build/linearity/sim.log) \
+	  --command "make linearity-corners (commit $$(git rev-parse --short HEAD))" || status=1; \
 	exit $$status
+
+# every code at every corner through the model bench, then 1000 mismatch draws on the model;
+# the table is written even when a corner fails, and the target then fails with it
+MISMATCH_CODES := 35,31,21,25,19,30,29,36,28,34
+MISMATCH_SOURCE := CI run of commit 793f58f
+
+.PHONY: model-yield $(CORNERS:%=model-yield-%)
+
+model-yield: rtl layout model
+	-$(MAKE) -k $(CORNERS:%=model-yield-%)
+	$(PYTHON) -m haltrim.model_yield build/model_yield doc/model_yield.rst \
+	  --mismatch-codes $(MISMATCH_CODES) --mismatch-source "$(MISMATCH_SOURCE)"
+
+model-yield-%:
+	mkdir -p build/model_yield
+	HALTRIM_MODEL_CODES=all signoff sim -j 1 $(CONFIG) model --corner $* --out build/model_yield/$* \
+	  > build/model_yield/$*.log 2>&1
 
 .PHONY: rules
 

@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, again later from the
 plan and the specification alone, and once more after the first circuit (V1 to
-V6, DR8 to DR11). Each finding below names the case that
+V6, DR8 to DR11). T1 was found by the model bench's own table check. Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -50,7 +50,9 @@ entry says otherwise.
      - high
      - The sensing replica has four unit instances, the comparator loads are
        at least 100 um^2 each and M1's finger length is 0.25 um.
-     - calibration mismatch row (10 fixed seeds)
+     - calibration mismatch row (10 fixed seeds), and the model's 1000-draw
+       yield at every corner (``make model-yield``, outside CI, its table in
+       the documentation)
    * - DR5
      - .noise runs at the corner temperature, so a 50 ohm source at 358 K
        reads the noise figure wrong, in opposite directions at hot and cold.
@@ -66,8 +68,11 @@ entry says otherwise.
      - medium
      - Corner calibration figures come from the function bench, the
        calibration bench runs only the mismatch samples, and linearity runs
-       at tt only.
-     - CI's wall time, recorded in the README
+       at tt only. Later, the stability sweep took M2's source impedance from
+       a third port of its S-parameter sweep and set the code with alter in
+       place of a reparse, which cut its runs to about a quarter, and the
+       benches start longest first.
+     - CI's wall time, recorded in the datasheet
    * - DR7
      - The sensing replica's drain sits below M2's drain, so DIBL moves its
        cascode source and M1 ends 0.4 to 1 percent off.
@@ -113,7 +118,7 @@ entry says otherwise.
      - high
      - See DR10 and DR11. The least S21 at 5.2 GHz is now 10.62 dB over
        the locked corners and 10.20 dB at the crossings, short of the 11 dB
-       aim, as the README states.
+       aim, as the datasheet states.
      - sparam (``s21_5g2`` row; ``l3_gain_2g44_db`` and ``l3_gain_5g2_db``
        printed); crossings configuration at ff, 85 C, 1.08 V
    * - V3
@@ -182,3 +187,38 @@ entry says otherwise.
      - L3 is 0.16 nH (resonance near 15.5 GHz). Larger values gave more gain
        but K fell below 1 at code 63 with cal_en high.
      - sparam (L3 enhancement printed), stability rows at every corner
+   * - T1
+     - The trim searches of the sparam, noise, drift and linearity benches
+       left bit 0 at its last trial when that trial was rejected, so their
+       calibrated state ran one code up wherever the final code is even
+       (ss_cold and ff_hot).
+     - low
+     - Bit 0 is set again from the final code before the calibrated state.
+     - model bench, whose table row at the trimmed code must repeat the
+       calibrated state within 0.01 dB at every corner
+
+The reviewers also worked these cases through the plan and found them sound.
+Each now has a test or run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Covered by
+   * - The 33-cycle calibration, the strobe, the SR latch and the order in
+       which cmp is sampled
+     - logic bench (``logic_failures`` row: 298 targets between and beyond
+       the rails, final code within one of the ideal, done within 40 cycles,
+       half and cal_en at their final levels) and its planted fault (the
+       trial bit cleared on the wrong comparator sense); function
+       ``settle_cycles`` row on transistors at every corner
+   * - Reset in the middle of a search
+     - logic bench (``logic_unknowns`` row: reset at eleven points of a
+       search and one after done, no X or Z on any output from the first
+       clock edge after reset)
+   * - Power at tt
+     - function ``power`` row
+   * - Headroom at ss_cold and the comparator's sign at the first trial at
+       ff_hot
+     - function ``code_margin`` and ``i_error_pct`` at every corner
