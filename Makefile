@@ -85,7 +85,7 @@ linearity-corners: rtl layout model
 	status=0; \
 	signoff sim -j $(JOBS) $(CONFIG) linearity --corner $(CORNER_LIST) --out build/linearity/sim > build/linearity/sim.log 2>&1 || status=1; \
 	$(PYTHON) tools/linearity_table.py doc/linearity.rst $(foreach corner,$(CORNERS),$(corner)=build/linearity/sim.log) \
-	  --command "make linearity-corners (commit $$(git rev-parse --short HEAD))" || status=1; \
+	  --command "make linearity-corners" --run "commit $$(git rev-parse --short HEAD)" || status=1; \
 	exit $$status
 
 # every code at every corner through the model bench, then 1000 mismatch draws on the model;
@@ -100,7 +100,7 @@ model-yield: rtl layout model
 	$(PYTHON) -m haltrim.model_yield build/model_yield doc/model_yield.rst \
 	  --mismatch-codes $(MISMATCH_CODES) --mismatch-source "$(MISMATCH_SOURCE)"
 
-model-yield-%:
+$(CORNERS:%=model-yield-%): model-yield-%:
 	mkdir -p build/model_yield
 	HALTRIM_MODEL_CODES=all signoff sim -j 1 $(CONFIG) model --corner $* --out build/model_yield/$* \
 	  > build/model_yield/$*.log 2>&1

@@ -43,17 +43,17 @@ crossing does not name are those of the nearest locked corner.
    * - S21 at 2.44 GHz after calibration
      - at least 10 dB
      - 15.24 dB, met
-     - 11.54 dB, met
+     - 11.52 dB, met
      - 15.95 dB, met
    * - S21 at 5.2 GHz after calibration
      - at least 10 dB
      - 10.20 dB, met
-     - 11.91 dB, met
+     - 11.89 dB, met
      - 10.90 dB, met
    * - S11 at 2.44 GHz
      - at most -10 dB
      - -13.19 dB, met
-     - -21.37 dB, met
+     - -21.41 dB, met
      - -15.55 dB, met
    * - S11 at 5.2 GHz
      - at most -10 dB
@@ -73,12 +73,12 @@ crossing does not name are those of the nearest locked corner.
    * - least S21 at both bands after calibration, code frozen, at 1.08 and 1.32 V and -40 and 85 C
      - at least 10 dB
      - 10.22 dB, met
-     - 10.66 dB, met
+     - 10.64 dB, met
      - 10.92 dB, met
    * - largest change of M1's current from its calibrated value over the same four combinations
      - printed
      - 12.14 %, printed
-     - 11.95 %, printed
+     - 11.96 %, printed
      - 9.42 %, printed
    * - largest step between adjacent codes, in mean steps
      - at most 1.5 LSB
@@ -101,5 +101,5 @@ Every row is met at every crossing.
 The figures of ``dac_step``, ``replica_ratio`` come from the drawn block alone, from its capacitance-only extraction.
 The figures of ``s21_2g44``, ``s21_5g2``, ``s11_2g44``, ``s11_5g2``, ``nf_2g44``, ``nf_5g2``, ``drift_s21``, ``drift_current``, ``comparator_offset`` come from the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, estimated wire loads and the lumped coil model) with the drawn blocks from their configured extractions.
 
-Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit 4d73159.
+Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit 31c8148.
 This file is written by tools/crossings_table.py from that run's values and is not edited by hand.

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from haltrim import ReductionError, wrdata
+from haltrim import ReductionError, figure_lines, wrdata
 from haltrim.noise import noise_factor
 from haltrim.sparams import BANDS, at_frequency, db
 
@@ -594,12 +594,7 @@ def main(argv=None):
         every_code = os.environ.get(EVERY_CODE, "") == "all"
         if os.environ.get(EVERY_CODE, "") not in ("", "all"):
             raise ReductionError(f"{EVERY_CODE} must be 'all' or unset")
-        figures = bench(every_code)
-        lines = []
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ReductionError(f"{name} is not a finite number ({value})")
-            lines.append(f"{name} = {format_figure(name, value)}")
+        lines = figure_lines(bench(every_code), format_figure)
     except ReductionError as error:
         print(f"haltrim.model {args.action}: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,10 @@
 import argparse
-import math
 import os
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from haltrim import ReductionError, wrdata
+from haltrim import ReductionError, figure_lines, wrdata
 from haltrim.drift import drift_figures
 from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
@@ -216,12 +215,7 @@ def main(argv=None):
         return 2
 
     try:
-        figures = args.action(args)
-        lines = []
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ReductionError(f"{name} is not a finite number ({value})")
-            lines.append(f"{name} = {format_figure(value)}")
+        lines = figure_lines(args.action(args), lambda name, value: format_figure(value))
     except ReductionError as error:
         print(f"{prefix}: {error}", file=sys.stderr)
         return 1

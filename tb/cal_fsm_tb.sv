@@ -109,17 +109,22 @@ module cal_fsm_tb;
     return 5.0 + (number * 37) % 90;
   endfunction
 
-  task automatic assert_reset(string label, int number);
-    @(posedge clk);
-    #(phase_ns(number));
+  // reset asserted now and held for three clock edges
+  task automatic hold_reset(string label, string when);
     rst_n = 1'b0;
     #1;
-    check_reset_state(label, "just after reset");
+    check_reset_state(label, when);
     repeat (3) begin
       @(posedge clk);
       #1;
       check_reset_state(label, "while reset is held");
     end
+  endtask
+
+  task automatic assert_reset(string label, int number);
+    @(posedge clk);
+    #(phase_ns(number));
+    hold_reset(label, "just after reset");
   endtask
 
   task automatic release_reset(int number);
@@ -134,14 +139,7 @@ module cal_fsm_tb;
     release_reset(number);
     repeat (edges) @(posedge clk);
     #(phase_ns(number + 1));
-    rst_n = 1'b0;
-    #1;
-    check_reset_state(label, $sformatf("just after reset at edge %0d", edges));
-    repeat (3) begin
-      @(posedge clk);
-      #1;
-      check_reset_state(label, "while reset is held");
-    end
+    hold_reset(label, $sformatf("just after reset at edge %0d", edges));
   endtask
 
   // one calibration from reset, left in reset afterwards

@@ -35,16 +35,16 @@ def test_table_keeps_a_failed_corner_and_exits_non_zero(tmp_path):
     good = tmp_path / "ss_hot.log"
     good.write_text(LINE + "\n")
     target = tmp_path / "linearity.rst"
-    status = main([str(target), f"ss_hot={good}", f"tt={tmp_path / 'missing.log'}", "--command", "make linearity-corners"])
+    status = main([str(target), f"ss_hot={good}", f"tt={tmp_path / 'missing.log'}", "--command", "make linearity-corners", "--run", "commit abc1234"])
     text = target.read_text()
     assert status == 1
     assert "- -6.2\n" in text and "- -5.5\n" in text
-    assert "run failed" in text and "make linearity-corners" in text
+    assert "run failed" in text and "make linearity-corners" in text and "commit abc1234" in text
 
 
 def test_a_corner_below_the_aim_is_written_as_such(tmp_path):
     log = tmp_path / "ss_cold.log"
     log.write_text("linearity ss_cold: iip3_2g44_dbm=-12.5, iip3_hi_dbm=-12, im3_slope=3.1\n")
     target = tmp_path / "linearity.rst"
-    assert main([str(target), f"ss_cold={log}", "--command", "x"]) == 0
+    assert main([str(target), f"ss_cold={log}", "--command", "x", "--run", "y"]) == 0
     assert "below the stretch aim" in target.read_text()
