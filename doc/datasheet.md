@@ -265,9 +265,9 @@ with a 5 percent derate.
 | Unknown outputs after reset | 0 | 0 |
 
 The worst setup path is the 5 ns bound on rst_n, which has no clock relation
-to clk. On clk itself the least setup slack is 48.8 ns at the slow corner. The KLayout count leaves
-out the kit deck's chip-level density and coverage rules, which the chip's fill
-meets. The flow's own LVS target does not run as installed, so the routed block
+to clk. On clk itself the least setup slack is 48.8 ns at the slow corner.
+The KLayout count leaves out the kit deck's chip-level density and coverage
+rules, which are left to the chip and its fill. The flow's own LVS target does not run as installed, so the routed block
 has no LVS.
 
 The logic testbench (tb/, Icarus) drives cal_fsm with a behavioural DAC,
