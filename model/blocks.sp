@@ -1,4 +1,6 @@
 * haltrim-lna block runs for the amplifier model
+* the static top level of benches/include/static_dut.inc, which is not included because its
+* cells.inc would replace the drawn blocks of the signoff netlist with their schematics
 .options sparse
 .include @HEADER@
 .include @NETLIST@
