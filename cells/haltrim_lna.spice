@@ -1,5 +1,5 @@
 * haltrim-lna top level
-.subckt haltrim_lna vdd_rf vdd vss rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp
+.subckt haltrim_lna vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp
 
 * logic inputs
 xbc5 c5 code5 vdd vss sg13g2_buf_1
@@ -26,7 +26,7 @@ xnst strobe_n strobe en vdd vss sg13g2_nand2_1
 xist strobe_g strobe_n vdd vss sg13g2_inv_1
 
 * blocks
-xcore rfin rfout vg1 vg2 vdd_rf vss lna_core
+xcore rfin rfout vg1 vg2 vdd_rf vss vss_ls lna_core
 xcb vg2 vdd vss cascode_bias
 xdac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss bias_dac
 xrep irep vg1 vg2 en_n vdd vss replica
@@ -34,4 +34,9 @@ xcmp irep iref en strobe_g cmp_int vdd vss comparator
 
 * comparator decision out
 xbcmp cmp cmp_int vdd vss sg13g2_buf_1
+
+* vdd decoupling for the dac and the logic cells, half of it damped against the feed
+xcvdd vdd vss cap_cmim w=115.5u l=115.5u ; 20 pF
+xcvdamp vdd nvdamp cap_cmim w=115.5u l=115.5u ; 20 pF
+xrvdamp nvdamp vss vss rppd w=20u l=0.5u b=0 ; 10 ohm
 .ends haltrim_lna
