@@ -14,40 +14,11 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 set wr_singlescale
 set wr_vecnames
 
-* trim search on the preamp's dc sign, half cell off
-let code = 0
-let weight = 32
-while weight >= 1
-  let trial = code + weight
-  let b = floor(trial/32)
-  alterparam c5 = $&b
-  let b = floor(trial/16) - 2*floor(trial/32)
-  alterparam c4 = $&b
-  let b = floor(trial/8) - 2*floor(trial/16)
-  alterparam c3 = $&b
-  let b = floor(trial/4) - 2*floor(trial/8)
-  alterparam c2 = $&b
-  let b = floor(trial/2) - 2*floor(trial/4)
-  alterparam c1 = $&b
-  let b = trial - 2*floor(trial/2)
-  alterparam c0 = $&b
-  reset
-  op
-  if v(xtop.xcmp.pre_a) < v(xtop.xcmp.pre_b)
-    let code = trial
-  end
-  destroy
-  let weight = weight/2
-end
-print code
+* trim search
+set sourcepath = ( $sourcepath $ROOT/benches/include )
+trim_search
 
-* calibrated state at the corner's own supply and temperature, bit 0 set again
-* because a rejected last trial leaves it high
-let b = code - 2*floor(code/2)
-alterparam c0 = $&b
-alterparam hf = 1
-alterparam en = 0
-reset
+* calibrated state at the corner's own supply and temperature
 op
 let i_m1 = -i(vddrf)
 let vg2 = v(xtop.vg2)

@@ -17,41 +17,13 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 
-* trim search on the preamp's dc sign, half cell off
-let code = 0
-let weight = 32
-while weight >= 1
-  let trial = code + weight
-  let b = floor(trial/32)
-  alterparam c5 = $&b
-  let b = floor(trial/16) - 2*floor(trial/32)
-  alterparam c4 = $&b
-  let b = floor(trial/8) - 2*floor(trial/16)
-  alterparam c3 = $&b
-  let b = floor(trial/4) - 2*floor(trial/8)
-  alterparam c2 = $&b
-  let b = floor(trial/2) - 2*floor(trial/4)
-  alterparam c1 = $&b
-  let b = trial - 2*floor(trial/2)
-  alterparam c0 = $&b
-  reset
-  op
-  if v(xtop.xcmp.pre_a) < v(xtop.xcmp.pre_b)
-    let code = trial
-  end
-  destroy
-  let weight = weight/2
-end
+* trim search
+set sourcepath = ( $sourcepath $ROOT/benches/include )
+trim_search
 
-* calibrated state, bit 0 set again because a rejected last trial leaves it high
-let b = code - 2*floor(code/2)
-alterparam c0 = $&b
-alterparam hf = 1
-alterparam en = 0
-reset
+* calibrated state
 op
 print -i(vddrf)
-print code
 
 * -30 and -25 dbm a tone, 50 ns windows after 20 ns
 save v(rfout) v(src)
