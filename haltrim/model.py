@@ -207,47 +207,19 @@ def render(template, **fields):
 
 
 def set_code(code, half, enable):
-    lines = [f"alter ec{bit} gain = {level}" for bit, level in zip(reversed(range(BITS)), bits_of(code))]
-    return lines + [f"alter ehf gain = {half}", f"alter een gain = {enable}"]
+    """Alter lines for the static top level's logic sources, high at the vector supply."""
+    names = [f"vc{bit}" for bit in reversed(range(BITS))] + ["vhf", "ven"]
+    levels = bits_of(code) + [half, enable]
+    return [f"alter {name} dc = {'supply' if level else 0}" for name, level in zip(names, levels)]
 
 
 def trim_steps(probes=None):
-    """The SAR search on the preamp's dc sign, half cell off and replica on, then the calibrated state."""
-    search = """* trim search on the preamp's dc sign, half cell off
-let code = 0
-let weight = 32
-while weight >= 1
-  let trial = code + weight
-  let level = floor(trial/32)
-  alter ec5 gain = $&level
-  let level = floor(trial/16) - 2*floor(trial/32)
-  alter ec4 gain = $&level
-  let level = floor(trial/8) - 2*floor(trial/16)
-  alter ec3 gain = $&level
-  let level = floor(trial/4) - 2*floor(trial/8)
-  alter ec2 gain = $&level
-  let level = floor(trial/2) - 2*floor(trial/4)
-  alter ec1 gain = $&level
-  let level = trial - 2*floor(trial/2)
-  alter ec0 gain = $&level
-  op
-  if v(xtop.xcmp.pre_a) < v(xtop.xcmp.pre_b)
-    let code = trial
-  end
-  destroy
-  let weight = weight/2
-end
-print code > code.txt
-"""
-    # the sources still hold the last trial, which is one LSB above the code when that trial failed
-    lines = [search, "* bits of the final code"]
-    for bit in reversed(range(BITS)):
-        lines.append(f"let level = floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)})")
-        lines.append(f"alter ec{bit} gain = $&level")
-    lines.append("")
+    """The shared SAR search of the benches, then the calibrated state: half cell on, replica off."""
+    lines = ["trim_search", "print code > code.txt", ""]
     if probes:
-        lines.append("* operating points of the matched devices at the final code, still searching")
-        lines.append("op")
+        lines.append("* operating points of the matched devices at the final code, half cell off and replica on")
+        lines.append("let supply = @vdd[dc]")
+        lines += ["alter vhf dc = 0", "alter ven dc = supply", "op"]
         names = []
         for name, path in probes.items():
             lines.append(f"let {name}_gm = {path}[gm]")
@@ -256,12 +228,9 @@ print code > code.txt
         lines.append("let preamp_load = v(vdd) - v(xtop.xcmp.pre_a)")
         names.append("preamp_load")
         lines.append(f"print {' '.join(names)} > probes.txt")
-        lines.append("destroy")
-        lines.append("")
+        lines += ["destroy", "alter vhf dc = supply", "alter ven dc = 0", ""]
 
-    lines.append("""* calibrated state: half cell on, replica off
-alter ehf gain = 1
-alter een gain = 0
+    lines.append("""* calibrated state
 op
 let i_m1 = -i(vddrf)
 let i_ref = i(vmiref)
@@ -277,7 +246,7 @@ destroy all""")
 
 
 def table_steps(codes):
-    steps = []
+    steps = ["let supply = @vdd[dc]", ""]
     for code in codes:
         steps.append(f"* code {code}")
         steps += set_code(code, 1, 0)

@@ -10,7 +10,7 @@ import pytest
 from haltrim import ReductionError, wrdata
 from haltrim.model import (COLUMNS, Point, Row, bits_of, build, codes_to_add, find_device, ideal_code,
                            missing_neighbour, model_deck, read_model, read_state, read_table,
-                           s21_error_db, write_table)
+                           s21_error_db, set_code, write_table)
 from haltrim.noise import BOLTZMANN, T0
 
 CASES = Path(__file__).parent / "cases"
@@ -129,6 +129,14 @@ def test_bits_most_significant_first():
     assert bits_of(63) == [1] * 6
     with pytest.raises(ReductionError, match="outside 0 to 63"):
         bits_of(64)
+
+
+def test_code_sets_the_static_top_levels_sources():
+    assert set_code(18, 1, 0) == [
+        "alter vc5 dc = 0", "alter vc4 dc = supply", "alter vc3 dc = 0", "alter vc2 dc = 0",
+        "alter vc1 dc = supply", "alter vc0 dc = 0", "alter vhf dc = supply", "alter ven dc = 0"]
+    with pytest.raises(ReductionError, match="outside 0 to 63"):
+        set_code(-1, 1, 0)
 
 
 def test_rails_settle():
