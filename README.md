@@ -92,8 +92,16 @@ any verdict other than `SIGNOFF PASS` or `SIGNOFF OPEN`.
 The PDK must be in `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts in
 `$FLOW_HOME`, with ngspice 45 (OSDI and d_cosim), OpenVAF, Icarus Verilog,
 KLayout (with its Python module), Magic, Netgen, OpenROAD, Yosys and `signoff`
-on the path. Python needs numpy, pytest and matplotlib
-(`python3 -m pip install numpy pytest matplotlib`), which `.ci/run` installs.
+on the path. Python needs numpy, pytest and matplotlib, which are installed with
+pip into a virtual environment in build/venv, because the system's python3 may
+be externally managed and refuse pip. The environment sees the system's site
+packages, where KLayout's module is found, and its bin must come first on the
+path so that the tests and the benches' `python3` are its own. `.ci/run` does
+all of this, and installs Debian's python3-venv first where the venv module is
+missing. By hand it is `python3 -m venv --system-site-packages build/venv` and
+`build/venv/bin/python3 -m pip install numpy pytest matplotlib`, with
+build/venv/bin put first on PATH. `make clean` removes the environment with the
+rest of build/.
 
 | Command | What it does |
 |---|---|
