@@ -18,6 +18,10 @@ vp3 xtop.xcore.d1 0 dc 0 ac 0 portnum 3 z0 1meg
 set wr_singlescale
 set wr_vecnames
 
+* the gate loop's wiring at twice its estimate, where k has the least margin
+let gate_wiring = 100p
+alter l.xtop.xcore.lw_gate = $&gate_wiring
+
 * every code as the search visits it, half cell off with the replica and comparator on,
 * and as it stays after calibration, half cell on with both off
 * the logic levels are set with alter, which needs no reset, so the netlist is parsed once
@@ -47,7 +51,9 @@ while code < 64
     else
       set state = "c{$&code}_h{$&half}"
     end
-    sp lin 400 0.1e9 40e9
+    * log grid, 60 points a decade, 4 percent steps across the feed's and the gate loop's resonances;
+    * it stops past 40 GHz because the last point of a decade grid falls short of its stop
+    sp dec 60 0.1e9 42e9
     let zd1 = 1meg*(1 + s_3_3)/(1 - s_3_3)
     wrdata stab_{$state}.dat s_1_1 s_2_1 s_1_2 s_2_2
     wrdata loop_{$state}.dat zd1

@@ -1,8 +1,9 @@
 * the top level with its logic held by dc sources, set by the parameters c5 to c0, hf and en
 
-* supplies
-vddrf vdd_rf 0 {vdd}
-vdd vdd 0 {vdd}
+* supplies through the application circuit
+vddrf vdd_rf_source 0 {vdd}
+vdd vdd_source 0 {vdd}
+.include application.inc
 
 * logic levels through 1 kohm
 vc5 s5 0 {vdd*c5}
@@ -29,5 +30,5 @@ vmiref iref sink_out 0
 iiref 0 iref_in 500u
 xsink sink_out iref_in 0 iref_sink
 
-xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 xbcmp cmp_load cmp vdd 0 sg13g2_buf_1
