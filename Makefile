@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SIM := build/signoff/lna.sim
 BLOCKS := $(basename $(notdir $(filter-out layout/common.py,$(wildcard layout/*.py))))
 
-.PHONY: all rtl gmid model test function signoff crossings layout layout-png logic flow flow-png touchstone linearity-corners plots clean
+.PHONY: all rtl gmid model test function signoff crossings spread layout layout-png logic flow flow-png touchstone linearity-corners plots clean
 
 all: rtl gmid model
 
@@ -37,6 +37,9 @@ signoff: rtl
 crossings:
 	signoff run $(SIGNOFF_FLAGS) signoff/crossings.toml; status=$$?; \
 	$(PYTHON) tools/crossings_table.py doc/crossings.rst && exit $$status
+
+spread:
+	$(PYTHON) tools/spread.py build/signoff/lna/spec/values.csv build/signoff/crossings/spec/values.csv
 
 layout: $(BLOCKS:%=build/gds/%.gds)
 

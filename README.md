@@ -112,6 +112,7 @@ rest of build/.
 | `make function` | runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
 | `make signoff` | `signoff run signoff/lna.toml` |
 | `make crossings` | runs the crossings configuration and writes doc/crossings.rst |
+| `make spread` | prints the spread of S21 at both bands over the corners of the last lna and crossings runs, and the least S22 where it is a row |
 | `make logic` | runs the logic testbench of cal_fsm into build/logic |
 | `make flow` | runs the stock OpenROAD flow on cal_fsm into build/flow and times it at both corners |
 | `make model-yield` | builds every-code tables at the five corners and runs the model over 1000 mismatch draws into doc/model_yield.rst |
