@@ -23,7 +23,7 @@ def test_known_answer():
     assert result.stdout.splitlines() == [
         S21_2G44.format(5),
         "spread s21_5g2: 3.09 dB (10.41 dB at ss_hot to 13.50 dB at ss_cold) over 5 corners",
-        "least s22: -18.40 dB at ff_cold (s22_2g44), -12.75 dB at ff_hot (s22_5g2)",
+        "worst s22: -11.99 dB at ss_hot (s22_2g44), -9.87 dB at ss_cold (s22_5g2)",
     ]
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SPREAD_ROWS = ("s21_2g44", "s21_5g2")
-LEAST_ROWS = ("s22_2g44", "s22_5g2")
+REFLECTION_ROWS = ("s22_2g44", "s22_5g2")
 UNIT = "dB"
 
 
@@ -77,12 +77,12 @@ def spread_line(row, corners):
             f"to {high:.2f} {UNIT} at {high_where}) over {len(corners)} corners")
 
 
-def least_line(found):
+def worst_reflection_line(found):
     parts = []
     for row, corners in found:
-        where, (value, _) = least(corners)
+        where, (value, _) = greatest(corners)
         parts.append(f"{value:.2f} {UNIT} at {where} ({row})")
-    return "least s22: " + ", ".join(parts)
+    return "worst s22: " + ", ".join(parts)
 
 
 def main(argv=None):
@@ -104,7 +104,7 @@ def main(argv=None):
             errors.append(str(error))
 
     found = []
-    for row in LEAST_ROWS:
+    for row in REFLECTION_ROWS:
         if row not in values:
             continue
         try:
@@ -112,7 +112,7 @@ def main(argv=None):
         except SpreadError as error:
             errors.append(str(error))
     if found:
-        print(least_line(found))
+        print(worst_reflection_line(found))
 
     for error in errors:
         print(f"spread: {error}", file=sys.stderr)
