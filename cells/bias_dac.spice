@@ -1,28 +1,30 @@
 * 6-bit pmos current dac into a diode replica of m1
 .subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss
 
-* cells mirror the comparator's reference diode, 156 fingers of 2.5 um x 1 um, so one finger is 0.64 % of iref
+* cells mirror the comparator's reference diode, 156 fingers of 2.5 um x 1 um
+* one 4 um finger is the lsb, 1.0 % of iref, so that every corner's need with 4 sigma of
+* mismatch (11 %) lies 9 codes or more inside either rail
 
-* base cell, always on, 0.86 of iref puts tt near mid-code
-xmbase vb iref vdd vdd sg13_lv_pmos w=335u l=1u ng=134
+* base cell, always on
+xmbase vb iref vdd vdd sg13_lv_pmos w=312u l=1u ng=78 ; 0.78 of iref, 0.79 of the least need (ff_hot)
 
 * binary cells, each with its switch
-* full code gives 1.26 of iref, 1.10 of the need at ss_cold
-xm5 n5 iref vdd vdd sg13_lv_pmos w=80u l=1u ng=32
-xs5 vb b5_n n5 vdd sg13_lv_pmos w=24u l=0.13u ng=6 ; switches scale with their cells, under 20 mV drop
-xm4 n4 iref vdd vdd sg13_lv_pmos w=40u l=1u ng=16
-xs4 vb b4_n n4 vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xm3 n3 iref vdd vdd sg13_lv_pmos w=20u l=1u ng=8
-xs3 vb b3_n n3 vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm2 n2 iref vdd vdd sg13_lv_pmos w=10u l=1u ng=4
-xs2 vb b2_n n2 vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xm1 n1 iref vdd vdd sg13_lv_pmos w=5u l=1u ng=2
-xs1 vb b1_n n1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm0 n0 iref vdd vdd sg13_lv_pmos w=2.5u l=1u ng=1
-xs0 vb b0_n n0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* full code gives 1.40 of iref, 1.20 of the greatest need (ss_cold)
+xm5 n5 iref vdd vdd sg13_lv_pmos w=128u l=1u ng=32
+xs5 vb b5_n n5 vdd sg13_lv_pmos w=38.4u l=0.13u ng=6 ; switches scale with their cells
+xm4 n4 iref vdd vdd sg13_lv_pmos w=64u l=1u ng=16
+xs4 vb b4_n n4 vdd sg13_lv_pmos w=19.2u l=0.13u ng=3
+xm3 n3 iref vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xs3 vb b3_n n3 vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xm2 n2 iref vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xs2 vb b2_n n2 vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+xm1 n1 iref vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xs1 vb b1_n n1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xm0 n0 iref vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xs0 vb b0_n n0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * half-lsb cell
-xmh nh iref vdd vdd sg13_lv_pmos w=1.25u l=1u ng=1
+xmh nh iref vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xsh vb half_n nh vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * diode replica, four m1 fingers as separate instances
@@ -35,5 +37,7 @@ xrsd sd vss vss rsil w=10u l=1.84u b=0 ; 2.2 ohm
 
 * cd and rb
 xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode's 1/gm
-xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias, 5 ns with vg1's load
+* rb also charges the 4.5 pF input dc block through lg and l1, which are short at dc,
+* so vg1 settles with about 57 ns at tt and 89 ns at ss_cold
+xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias
 .ends bias_dac

@@ -4,36 +4,38 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Block
 
-UNIT = {"w": "2.5u", "l": "1u", "ng": 1}
-HALF = {"w": "1.25u", "l": "1u", "ng": 1}
+UNIT = {"w": "4u", "l": "1u", "ng": 1}
+HALF = {"w": "2u", "l": "1u", "ng": 1}
+UNIT_HEIGHT, HALF_HEIGHT = 4.0, 2.0
 DIODE = {"w": "2u", "l": "0.25u", "ng": 1}
 RSIL = {"w": "10u", "l": "1.84u"}
 RB = {"w": "1u", "l": "7.4u"}
 CD = {"w": "50u", "l": "50u"}
 
 # net, gate port, total width and fingers of each switch, bottom to top
-SWITCHES = [("n5", "b5_n", 24, 6), ("n4", "b4_n", 12, 3), ("n3", "b3_n", 6, 2), ("n2", "b2_n", 3, 1),
-            ("n1", "b1_n", 1.5, 1), ("n0", "b0_n", 1, 1), ("nh", "half_n", 1, 1)]
+SWITCHES = [("n5", "b5_n", 38.4, 6), ("n4", "b4_n", 19.2, 3), ("n3", "b3_n", 9.6, 2), ("n2", "b2_n", 4.8, 1),
+            ("n1", "b1_n", 2.4, 1), ("n0", "b0_n", 1.2, 1), ("nh", "half_n", 1, 1)]
 
 # unit array: a ring of dummies, the island in a hole at the centre with its own ring
-PITCH_X, PITCH_Y = 2.1, 4.0
-COLUMNS, ROWS = 29, 11
-CENTRE_COLUMN, CENTRE_ROW = 14, 5
-HOLE_COLUMNS, HOLE_ROWS = range(11, 18), range(4, 7)
-RING_COLUMNS, RING_ROWS = range(10, 19), range(3, 8)
+PITCH_X, PITCH_Y = 2.1, 5.5
+COLUMNS, ROWS = 23, 11
+CENTRE_COLUMN, CENTRE_ROW = 11, 5
+HOLE_COLUMNS, HOLE_ROWS = range(8, 15), range(4, 7)
+RING_COLUMNS, RING_ROWS = range(7, 16), range(3, 8)
 
 # a column of well ties opens before these columns, so that no pmos lies 20 um from one
-TIE_COLUMNS = (8, 21)
+TIE_COLUMNS = (6, 17)
 
-# cells of the lower band in pairs with their mirror about the centre; the rows beside the hole are base only
-QUOTA = [("n5", 16), ("n4", 8), ("n3", 4), ("n2", 2), ("n1", 1), ("vb", 40)]
-LSB_SLOT, HALF_SLOT = (2, 14), (8, 14)
+# cells of the lower band in pairs with their mirror about the centre; the rows beside the hole are base only,
+# and the one slot a band left over is a dummy
+QUOTA = [("n5", 16), ("n4", 8), ("n3", 4), ("n2", 2), ("n1", 1), ("vb", 21), ("dummy", 1)]
+LSB_SLOT, HALF_SLOT = (2, 11), (8, 11)
 
 # m3 track of each drain net, counted up from the bottom of a row
 TRACKS = ["vb", "n5", "n4", "n3", "n2", "n1", "n0", "nh"]
 TRACK_BOTTOM, TRACK_PITCH, TRACK_WIDTH = -1.05, 0.5, 0.29
 RAIL = (-0.82, -0.25)
-IREF_LINE = (2.68, 2.94)
+IREF_LINE = (UNIT_HEIGHT + 0.18, UNIT_HEIGHT + 0.44)
 
 # vertical trunks beside the array, metal2 (vdd also metal1)
 IREF_LEFT, VDD_LEFT = (-1.2, -0.7), (-4.2, -1.5)
@@ -49,7 +51,7 @@ DRAIN_LEFT["vb"] = VB_LEFT
 SWITCH_X, SWITCH_Y = -13.2, 6.0
 SWITCH_TIE = "n3"
 LABEL_X = SWITCH_X - 2.0
-NTAP_BOTTOM, NTAP_TOP = -2.6, 43.4
+NTAP_BOTTOM, NTAP_TOP = -2.6, (ROWS - 1) * PITCH_Y + UNIT_HEIGHT + 0.9
 PTAP_Y = -4.4
 VSS_BUS = (-4.6, -3.4)
 CAP_X, CAP_Y = VB_RIGHT[1] + 3.6, 0.0
@@ -108,7 +110,7 @@ for step, slot in enumerate(band, 1):
 pads = {}
 for (row, column), net in slots.items():
     x0, y0 = column_x(column), base(row)
-    height = 1.25 if net == "nh" else 2.5
+    height = HALF_HEIGHT if net == "nh" else UNIT_HEIGHT
     block.place("pmos", x0, y0, **(HALF if net == "nh" else UNIT))
     block.rect("Metal1", x0 + 0.07, y0 + RAIL[1] - 0.05, x0 + 0.23, y0)
     if net == "dummy":
@@ -134,7 +136,8 @@ for row in range(ROWS):
     for first, last in zip(starts, [start - 1 for start in starts[1:]] + [COLUMNS - 1]):
         if row in HOLE_ROWS and first in HOLE_COLUMNS:
             continue
-        block.rect("pSD", column_x(first) - 0.18, base(row) - 0.3, column_x(last) + 1.86, base(row) + 2.8)
+        block.rect("pSD", column_x(first) - 0.18, base(row) - 0.3,
+                   column_x(last) + 1.86, base(row) + UNIT_HEIGHT + 0.3)
     for column in TIE_COLUMNS:
         x0 = column_x(column) - PITCH_X
         block.place("ntap1", x0 + 0.34, base(row) + 0.25, w="1u", l="2u")
@@ -233,7 +236,7 @@ for y in (NTAP_BOTTOM, NTAP_TOP):
     block.place("ntap1", ntap_left, y, w=f"{ntap_right - ntap_left:.2f}u", l="1u")
     block.rect("Metal1", ntap_left + 0.3, y + 0.2, ntap_right, y + 0.8)
 well_left, well_right = SWITCH_X - 0.8, ARRAY_RIGHT
-hole = (column_x(HOLE_COLUMNS[0]), base(HOLE_ROWS[0] - 1) + 2.81,
+hole = (column_x(HOLE_COLUMNS[0]), base(HOLE_ROWS[0] - 1) + UNIT_HEIGHT + 0.31,
         column_x(HOLE_COLUMNS[-1] + 1) - 0.31, base(HOLE_ROWS[-1] + 1) - 0.31)
 block.rect("NWell", well_left, NTAP_BOTTOM, well_right, hole[1])
 block.rect("NWell", well_left, hole[3], well_right, NTAP_TOP + 1.0)
@@ -242,7 +245,7 @@ block.rect("NWell", hole[2], hole[1], well_right, hole[3])
 
 # diode replica at the centre: dummy, four fingers, dummy
 centre_x = column_x(CENTRE_COLUMN) + 0.84
-centre_y = base(CENTRE_ROW) + 1.25
+centre_y = base(CENTRE_ROW) + UNIT_HEIGHT / 2
 fingers = [centre_x - 3.84 + 1.35 * index for index in range(6)]
 bottom, top = centre_y - 1.0, centre_y + 1.0
 for x0 in fingers:

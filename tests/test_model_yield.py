@@ -51,7 +51,8 @@ def test_project_groups_have_their_sizes():
     groups = group_devices()
     assert len(groups["m1"]) == 16 and groups["m1"][0][1:3] == (pytest.approx(8.0), pytest.approx(0.25))
     assert len(groups["replica"]) == 4
-    assert sum(width for _, width, _, _ in groups["base"]) / groups["bit0"][0][1] == pytest.approx(134)
+    assert sum(width for _, width, _, _ in groups["base"]) / groups["bit0"][0][1] == pytest.approx(78)
+    assert groups["half"][0][1] / groups["bit0"][0][1] == pytest.approx(0.5)
 
 
 @pytest.mark.skipif(not (PDK / "ihp-sg13g2").is_dir(), reason="needs the kit")
