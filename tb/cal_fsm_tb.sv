@@ -5,8 +5,8 @@ module cal_fsm_tb;
   parameter int CYCLE_LIMIT = 30000;
 
   localparam real PERIOD_NS   = 100.0;
-  localparam real UNIT_MA     = 0.0512;
-  localparam int  BASE_UNITS  = 134;
+  localparam real UNIT_MA     = 0.08;
+  localparam int  BASE_UNITS  = 78;
   localparam int  DONE_LIMIT  = 40;
   localparam int  WAIT_LIMIT  = 60;
   localparam int  HOLD_CYCLES = 8;

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module calibration_model #(
-  parameter real UNIT_MA    = 0.0512,
-  parameter int  BASE_UNITS = 134,
+  parameter real UNIT_MA    = 0.08,
+  parameter int  BASE_UNITS = 78,
   parameter real SETTLE_NS  = 250.0,
   parameter real DECIDE_NS  = 5.0
 ) (
