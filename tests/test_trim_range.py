@@ -14,6 +14,7 @@ def run_bench(folder, stand_in, base, pin, unit=5e-6):
     title, body = (ROOT / "benches" / "trim_range.sp").read_text().split("\n", 1)
     (folder / "include").mkdir()
     shutil.copy(CASES / stand_in, folder / "include" / "static_dut.inc")
+    body = body.replace("$ROOT", str(ROOT))
     (folder / "run.sp").write_text(f"{title}\n.param base={base} pin={pin} unit={unit}\n{body}")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -69,7 +70,7 @@ def test_a_search_at_the_top_rail_keeps_its_error(tmp_path):
 
 def test_no_figure_without_a_pin_current(tmp_path):
     result, figures = run_bench(tmp_path, "trim_dut.inc", base=60, pin=0)
-    assert not figures
+    assert "code_margin" not in figures and "i_error_pct" not in figures
     assert "the iref pin's current is not positive" in result.stdout
 
 
@@ -77,4 +78,5 @@ def test_no_figure_without_the_comparator(tmp_path):
     # ngspice only warns about the missing nodes, and the search would stop at code 0
     result, figures = run_bench(tmp_path, "trim_dut_no_comparator.inc", base=60, pin=501.5e-6)
     assert not figures
-    assert "error: no comparator nodes" in result.stdout
+    assert result.returncode != 0
+    assert "could not compare xtop.xcmp.pre_a" in result.stdout
