@@ -2,13 +2,14 @@
 .include include/cells.inc
 .include include/cal_fsm_xspice.inc
 .include include/iref_sink.inc
+.include include/application.inc
 
 .param vdd=1.2
 .param ramp=0.5u release=1.5u
 
-* supplies ramp together, the bench's own logic on a third rail
-vddrf vdd_rf 0 pwl(0 0 {ramp} {vdd})
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supplies ramp together through the application circuit, the bench's own logic on a third rail
+vddrf vdd_rf_source 0 pwl(0 0 {ramp} {vdd})
+vdd vdd_source 0 pwl(0 0 {ramp} {vdd})
 vbench vdd_bench 0 pwl(0 0 {ramp} {vdd})
 
 * reference sink, its current ramps with the supply
@@ -27,7 +28,7 @@ xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
 * logic
 xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done cal_fsm_xspice
 
-xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 
 * quiet source
 rsrc rfin 0 50

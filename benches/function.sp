@@ -2,14 +2,15 @@
 .include include/cells.inc
 .include include/cal_fsm_xspice.inc
 .include include/iref_sink.inc
+.include include/application.inc
 
 .param vdd=1.2
 .param ramp=0.5u release=1.5u tones=5.5u
 .param atone=20m
 
-* supplies ramp together, the bench's own logic on a third rail
-vddrf vdd_rf 0 pwl(0 0 {ramp} {vdd})
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supplies ramp together through the application circuit, the bench's own logic on a third rail
+vddrf vdd_rf_source 0 pwl(0 0 {ramp} {vdd})
+vdd vdd_source 0 pwl(0 0 {ramp} {vdd})
 vbench vdd_bench 0 pwl(0 0 {ramp} {vdd})
 
 * reference sink, its current ramps with the supply
@@ -28,7 +29,7 @@ xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
 * logic
 xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done cal_fsm_xspice
 
-xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 
 * tones at 2.44 and 5.2 ghz and one at the notch, -30 dbm each; read over 20 to 45 ns
 * after they start, 25 ns holding whole periods of all three (61, 130 and 88)
