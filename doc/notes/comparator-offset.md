@@ -51,3 +51,19 @@ with its loads. Seeds 11 to 30 were run as well, and over all 30 the figures
 are 0.56 mV and 0.28 percent.
 
 The block testbenches named here were removed with the iref steering, when iref moved onto a PMOS reference diode that stays on (bias-reference.md). The comparator's trip point is now measured by benches/comparator_offset.sp in its own configuration.
+
+The bench's replica side is a current source at a set ratio of the pin's
+current, in parallel with 78.5 kohm, the replica's output resistance at its
+calibration operating point (VG1 for a replica current of 500 uA, VG2 from
+cascode_bias, irep at 0.75 vdd, extracted replica at tt). The source is set at
+0.75 vdd, the sense level, and the trip point is read from the current that
+the replica side draws. A short DC run gave 60.6 kohm at ss_cold and
+77.1 kohm at ff_hot. Against the ideal source the trip point moved by 0.002
+percent of the pin's current or less (signoff/comparator.toml on the extracted
+comparator, under `signoff sim`):
+
+| Corner | Ideal source (%) | With the output resistance (%) |
+|---|---|---|
+| tt | -0.3296 | -0.3294 |
+| ss_cold | -1.8705 | -1.8695 |
+| ff_hot | 0.7595 | 0.7575 |
