@@ -26,7 +26,7 @@ rrst rst_s rst_r 1k
 xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
 
 * logic
-xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done cal_fsm_xspice
+xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd_bench 0 cal_fsm_xspice
 
 xtop vdd_rf vdd 0 rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
 

@@ -11,10 +11,15 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 INCLUDE = REPO / "benches" / "include" / "cal_fsm_xspice.inc"
 DECK = REPO / "tests" / "cases" / "cosim_sar.sp"
+RAMP_DECK = REPO / "tests" / "cases" / "cosim_ramp.sp"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SOURCES = ["rtl/cal_fsm_cosim.sv", "rtl/cal_fsm.sv"]
 
 COLUMNS = ["time", "clk", "rst_n", "cmp", "code5", "code4", "code3", "code2",
            "code1", "code0", "half", "cal_en", "strobe", "done"]
+OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "half", "cal_en", "strobe", "done"]
+RAMP_COLUMNS = ["time", "vdd"] + OUTPUTS
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 CAL_CYCLES = 33
 RUN_LIMIT_S = 120.0
@@ -71,21 +76,24 @@ def substitute_root(text, root):
     return text
 
 
-def write_deck(folder, root, target):
-    text = substitute_root(DECK.read_text(), root)
-    text, count = re.subn(r"(?m)^\.param target=.*$",
-                          f".param target={target}", text)
-    assert count == 1, "deck has no target parameter"
+def write_deck(folder, root, target, deck=DECK):
+    text = substitute_root(deck.read_text(), root)
+    if target is not None:
+        text, count = re.subn(r"(?m)^\.param target=.*$",
+                              f".param target={target}", text)
+        assert count == 1, "deck has no target parameter"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    # the kit's start-up file loads its device models, which the output buffers need
+    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")
     return folder / "deck.sp"
 
 
-def run_ngspice(folder):
+def run_ngspice(folder, record="cosim_sar.dat", columns=COLUMNS):
     """Run deck.sp in folder and return its waveforms by column name."""
     require("ngspice")
-    env = dict(os.environ, HOME=str(folder))
+    env = dict(os.environ, HOME=str(folder), PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     log_path = folder / "ngspice.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(
@@ -115,22 +123,22 @@ def run_ngspice(folder):
     if fatal:
         raise SimulationError(f"ngspice log reports '{fatal.group(0)}':\n"
                               f"{log[-3000:]}")
-    return read_waveforms(folder / "cosim_sar.dat")
+    return read_waveforms(folder / record, columns)
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     if not path.is_file():
         raise SimulationError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
     header = lines[0].split()
-    expected = ["time"] + [f"v({name})" for name in COLUMNS[1:]]
+    expected = ["time"] + [f"v({name})" for name in columns[1:]]
     if header != expected:
         raise SimulationError(f"unexpected columns {header}")
     rows = [[float(value) for value in line.split()] for line in lines[1:]]
     data = np.array(rows)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != len(columns) or len(data) < 100:
         raise SimulationError(f"unexpected data shape {data.shape}")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 def crossings(time_axis, values, level, rising):
@@ -256,6 +264,20 @@ def test_strobe_pulses(calibration):
     starts = (rises - first_edge) / period
     assert starts == pytest.approx(6 + 5 * np.arange(6), abs=0.05)
     assert (done - falls[-1]) / period == pytest.approx(1, abs=0.05)
+
+
+def test_outputs_follow_the_ramping_rail(root, tmp_path):
+    write_deck(tmp_path, root, None, RAMP_DECK)
+    waves = run_ngspice(tmp_path, "cosim_ramp.dat", RAMP_COLUMNS)
+    rail = waves["vdd"]
+    for name in OUTPUTS:
+        assert np.max(waves[name] - rail) < 5e-3, f"{name} exceeds the rail"
+
+    # the reset state holds code5 and cal_en high, at the rail once it has ramped
+    end = waves["time"] > 0.6e-6
+    for name in OUTPUTS:
+        expected = rail[end] if name in ("code5", "cal_en") else 0 * rail[end]
+        assert waves[name][end] == pytest.approx(expected, abs=5e-3), name
 
 
 def test_garbled_core_fails(tmp_path):

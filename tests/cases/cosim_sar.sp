@@ -1,5 +1,8 @@
 cal_fsm successive approximation through d_cosim
 
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+
 .param vdd=1.2
 .param target=37.3
 
@@ -15,7 +18,7 @@ vreset rst_n 0 PWL(0 0 230n 0 231n {vdd})
 bcompare cmp 0 V = (32*(v(code5) > {vdd/2}) + 16*(v(code4) > {vdd/2}) + 8*(v(code3) > {vdd/2}) + 4*(v(code2) > {vdd/2}) + 2*(v(code1) > {vdd/2}) + (v(code0) > {vdd/2}) > {target}) ? {vdd} : 0
 
 .include $ROOT/benches/include/cal_fsm_xspice.inc
-xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done cal_fsm_xspice
+xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd 0 cal_fsm_xspice
 
 .control
 set wr_singlescale
