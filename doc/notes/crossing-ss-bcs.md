@@ -17,7 +17,7 @@ Attempts, each run with the sparam deck at the calibrated code of every corner
 | 2 | input match, Ls, L3, C5 and the output tap searched over the locked corners and ff at 1.08 V | 10.03 dB | L3 at 0.183 nH puts its resonance below 15 GHz; with L3 at 0.16 nH, 9.97 dB |
 | 3 | the same search with ss_bcs included and L3 fixed at 0.16 nH, stopped after three steps | 10.05 dB | S21 at 2.44 GHz at ss_hot fell from 11.08 to 10.74 dB |
 | 4 | attempt 3 continued over all five corners and the three crossings, Cin, Ls, Ld, L4 and the output tap moved | 10.33 dB | S21 at ss_hot fell to 10.63 dB at 2.44 GHz and 10.50 dB at 5.2 GHz |
-| 5 | attempt 4 broke the plan's bound of 5 nH on every coil (the coil model has no self-resonance) with L4 at 5.25 nH; L4 back to 5 nH, then Ld, C5, C4 and the output tap searched against ss_hot and ss_bcs | 10.20 dB | S21 at 2.44 GHz at ss_hot 10.22 dB, 5.2 GHz there 10.62 dB |
+| 5 | attempt 4 broke the bound of 5 nH on every coil in haltrim-lna architecture, section Blocks (the coil model has no self-resonance) with L4 at 5.25 nH; L4 back to 5 nH, then Ld, C5, C4 and the output tap searched against ss_hot and ss_bcs | 10.20 dB | S21 at 2.44 GHz at ss_hot 10.22 dB, 5.2 GHz there 10.62 dB |
 
 Attempt 5 ran the sparam deck by `signoff sim` at ss_hot (signoff/lna.toml) and
 at ss_bcs (signoff/crossings.toml), one corner a run, schematic core with

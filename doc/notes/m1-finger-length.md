@@ -18,7 +18,7 @@ four replica instances and M1's own share.
 | 0.30 | 0.697 | 5.14 | 18.0 | 1.42 | 4.25 |
 
 The current error limit is 8 percent after calibration. Besides the replica,
-the current-error budget of the plan gives the comparator offset (1.4 percent at 3 sigma), half an LSB (1.3 percent at tt)
+the current-error budget (haltrim-lna architecture, section Budgets) gives the comparator offset (1.4 percent at 3 sigma), half an LSB (1.3 percent at tt)
 and the systematic terms of the Ls drop and the replica's cascode (1.2 percent)
 use up part of it.
 At 0.13 um the replica alone exceeds the limit. Adding the other terms to the

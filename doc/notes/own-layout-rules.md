@@ -7,7 +7,8 @@ runs both on every GDS file in build/gds, after `make layout` has drawn them.
 It fails when a script finds a violation or cannot read its file, and when
 build/gds holds no GDS file at all. The checks live in the Makefile because
 the analog configurations of signoff have no setting for decks of the
-project's own, and the lead keeps that as a pending row.
+project's own. The specification asks for both rules in the sign-off, so the
+gap stands open in signoff/pending (own_layout_rules).
 
 Both scripts read the file's only top cell, or the top cell named like the
 file when there are several, flatten it and read drawing layers only.
