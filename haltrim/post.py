@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 from contextlib import contextmanager
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from haltrim import ReductionError, figure_lines, wrdata
@@ -196,9 +197,16 @@ def _parser():
     return parser
 
 
-def format_figure(value):
+def format_figure(name, value):
     if isinstance(value, int):
         return str(value)
+
+    # mu lies some 2e-5 above its limit of 1, so it keeps six significant figures with their trailing
+    # zeros and is rounded down, because a value rounded up could print as the limit it misses
+    if name == "mu_min":
+        exact = Decimal(repr(value))
+        step = Decimal(1).scaleb(exact.adjusted() - 5)
+        return format(exact.quantize(step, rounding=ROUND_FLOOR), "f")
     return f"{value:.7g}"
 
 
@@ -215,7 +223,7 @@ def main(argv=None):
         return 2
 
     try:
-        lines = figure_lines(args.action(args), lambda name, value: format_figure(value))
+        lines = figure_lines(args.action(args), format_figure)
     except ReductionError as error:
         print(f"{prefix}: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from haltrim import wrdata
+from haltrim.post import format_figure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -114,11 +115,27 @@ def test_stability(tmp_path):
     # S11 = 0.2, S22 = 0.1, S21 = 2.5, S12 = 0.05 everywhere
     k = (1 - 0.04 - 0.01 + (0.02 - 0.125) ** 2) / (2 * 0.125)
     assert figures["k_min"] == pytest.approx(k, abs=1e-6)
-    assert figures["mu_min"] == pytest.approx(0.96 / (abs(0.1 + 0.105 * 0.2) + 0.125), abs=1e-6)
+    assert figures["mu_min"] == pytest.approx(0.96 / (abs(0.1 + 0.105 * 0.2) + 0.125), abs=1e-5)
     assert (figures["worst_code"], figures["worst_half"], figures["worst_freq_ghz"]) == (0, 0, 0.1)
+
+    line = next(line for line in post("stability", folder=tmp_path).stdout.splitlines() if line.startswith("mu_min"))
+    assert line == "mu_min = 3.90243"
 
     (tmp_path / "stab_c31_h0.dat").unlink()
     assert_fails(post("stability", folder=tmp_path), "stab_c31_h0.dat")
+
+
+# six significant figures, trailing zeros kept, never rounded up onto the limit of 1
+@pytest.mark.parametrize("value, text", [
+    (1.0000237, "1.00002"),
+    (1.0000299, "1.00002"),
+    (1.0, "1.00000"),
+    (0.99999996, "0.999999"),
+    (3.9024390, "3.90243"),
+])
+def test_mu_printed_to_six_figures(value, text):
+    assert format_figure("mu_min", value) == text
+    assert format_figure("k_min", 1.0000237) == "1.000024"
 
 
 def test_noise(tmp_path):
