@@ -38,7 +38,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(strobe) v(xtop.vg1)
 
 * the record ends 40 cycles after reset release, the limit for a settled current
 tran 1n 5.5u 0 1n
@@ -55,6 +55,8 @@ let code3 = v(code3)
 let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
-wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0
+let strobe = v(strobe)
+let vg1 = v(xtop.vg1)
+wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0 strobe vg1
 .endc
 .end

@@ -43,7 +43,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rfout) v(src)
+save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(strobe) v(xtop.vg1) v(rfout) v(src)
 tran 1n 5.545u 0 1n
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
@@ -58,9 +58,11 @@ let code3 = v(code3)
 let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
+let strobe = v(strobe)
+let vg1 = v(xtop.vg1)
 let out = v(rfout)
 let src = v(src)
-wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0
+wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0 strobe vg1
 wrdata rf.dat out src
 .endc
 .end

@@ -6,6 +6,7 @@ from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from haltrim import ReductionError, figure_lines, wrdata
+from haltrim.bias_settling import settling_figures
 from haltrim.drift import drift_figures
 from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
@@ -87,6 +88,12 @@ def calibration_figures(folder, release, period, until=None):
     }
 
 
+def vg1_figures(folder, release, period):
+    table = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    with _context("VG1 settling"):
+        return settling_figures(table, release, period)
+
+
 def gain_figures(folder, start, stop, f1, f2, fnotch):
     table = wrdata.read(Path(folder) / "rf.dat", scale="time")
     time, out, source = table.scale, table.real("out"), table.real("src")
@@ -138,11 +145,14 @@ def _drift(args):
 
 
 def _calibration(args):
-    return calibration_figures(args.dir, args.release, args.period, args.until)
+    figures = calibration_figures(args.dir, args.release, args.period, args.until)
+    figures.update(vg1_figures(args.dir, args.release, args.period))
+    return figures
 
 
 def _function(args):
     figures = calibration_figures(args.dir, args.release, args.period, args.until)
+    figures.update(vg1_figures(args.dir, args.release, args.period))
     figures.update(gain_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2, args.fnotch))
     return figures
 

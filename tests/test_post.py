@@ -11,6 +11,7 @@ import pytest
 
 from haltrim import wrdata
 from haltrim.post import format_figure
+from sar_record import sar_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -173,8 +174,9 @@ def write_cal(folder, dips=RAMP_DIP, done_at=3000, drop=()):
         "iref_pin": pin,
         "i_iref": np.where(after, 0.505e-3, 0.5e-3),
     }
-    for bit, high in zip(range(5, -1, -1), (1, 0, 1, 1, 0, 1)):
-        columns[f"code{bit}"] = supply * high
+    # the search for 45, with VG1 settling at 87 ns on 5 mV a code
+    search, _ = sar_columns(sample * NS, supply, RELEASE, 45.5, [87 * NS] * 6)
+    columns.update(search)
     for name in drop:
         del columns[name]
     wrdata.write(folder / "cal.dat", columns)
@@ -188,6 +190,7 @@ CAL_FIGURES = {
     "code": 45,
     "code_margin": 18,
     "iref_min_v": -0.25,
+    "vg1_settle_half_lsb": 16 * math.exp(-398 / 87) * 2,
 }
 
 
@@ -195,11 +198,21 @@ def cal_args(folder):
     return ["--dir", str(folder), "--release", str(RELEASE), "--period", str(PERIOD)]
 
 
+SETTLE_FIGURES = [f"vg1_settle_bit{bit}_half_lsb" for bit in range(5, -1, -1)] + ["vg1_half_lsb_mv"]
+
+
 def test_calibration(tmp_path):
     write_cal(tmp_path)
     figures = figures_of(post("calibration", *cal_args(tmp_path)))
-    assert list(figures) == list(CAL_FIGURES)
-    assert figures == pytest.approx(CAL_FIGURES, abs=1e-6)
+    assert list(figures) == list(CAL_FIGURES) + SETTLE_FIGURES
+    assert {name: figures[name] for name in CAL_FIGURES} == pytest.approx(CAL_FIGURES, abs=1e-6)
+    assert figures["vg1_settle_bit4_half_lsb"] == figures["vg1_settle_half_lsb"]
+    assert figures["vg1_half_lsb_mv"] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_calibration_without_strobe(tmp_path):
+    write_cal(tmp_path, drop=("strobe",))
+    assert_fails(post("calibration", *cal_args(tmp_path)), "VG1 settling: .*no vector strobe")
 
 
 # the least pin voltage, wherever it falls: after done, during the search (0.1 V at 2500 ns), on the ramp
@@ -267,8 +280,9 @@ def test_function(tmp_path, gains):
     write_cal(tmp_path)
     write_rf(tmp_path, gains)
     figures = figures_of(post("function", *cal_args(tmp_path), "--tones-from", "25e-9", "--tones-to", "50e-9"))
-    assert list(figures) == list(CAL_FIGURES) + ["gain_2g44_db", "gain_5g2_db", "gain_min_db",
-                                                 "notch_rejection_db"]
+    assert list(figures) == list(CAL_FIGURES) + SETTLE_FIGURES + ["gain_2g44_db", "gain_5g2_db", "gain_min_db",
+                                                                  "notch_rejection_db"]
+    assert figures["vg1_settle_half_lsb"] == pytest.approx(CAL_FIGURES["vg1_settle_half_lsb"], rel=1e-4)
     assert figures["gain_2g44_db"] == pytest.approx(gains[0], abs=0.01)
     assert figures["gain_5g2_db"] == pytest.approx(gains[1], abs=0.01)
     assert figures["gain_min_db"] == pytest.approx(10.0, abs=0.01)
