@@ -2,9 +2,11 @@ import argparse
 import os
 import sys
 from contextlib import contextmanager
+from decimal import ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from haltrim import ReductionError, figure_lines, wrdata
+from haltrim.bias_settling import settling_figures
 from haltrim.drift import drift_figures
 from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
@@ -86,6 +88,12 @@ def calibration_figures(folder, release, period, until=None):
     }
 
 
+def vg1_figures(folder, release, period):
+    table = wrdata.read(Path(folder) / "cal.dat", scale="time")
+    with _context("VG1 settling"):
+        return settling_figures(table, release, period)
+
+
 def gain_figures(folder, start, stop, f1, f2, fnotch):
     table = wrdata.read(Path(folder) / "rf.dat", scale="time")
     time, out, source = table.scale, table.real("out"), table.real("src")
@@ -137,11 +145,14 @@ def _drift(args):
 
 
 def _calibration(args):
-    return calibration_figures(args.dir, args.release, args.period, args.until)
+    figures = calibration_figures(args.dir, args.release, args.period, args.until)
+    figures.update(vg1_figures(args.dir, args.release, args.period))
+    return figures
 
 
 def _function(args):
     figures = calibration_figures(args.dir, args.release, args.period, args.until)
+    figures.update(vg1_figures(args.dir, args.release, args.period))
     figures.update(gain_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2, args.fnotch))
     return figures
 
@@ -196,9 +207,16 @@ def _parser():
     return parser
 
 
-def format_figure(value):
+def format_figure(name, value):
     if isinstance(value, int):
         return str(value)
+
+    # mu lies some 2e-5 above its limit of 1, so it keeps six significant figures with their trailing
+    # zeros and is rounded down, because a value rounded up could print as the limit it misses
+    if name == "mu_min":
+        exact = Decimal(repr(value))
+        step = Decimal(1).scaleb(exact.adjusted() - 5)
+        return format(exact.quantize(step, rounding=ROUND_FLOOR), "f")
     return f"{value:.7g}"
 
 
@@ -215,7 +233,7 @@ def main(argv=None):
         return 2
 
     try:
-        lines = figure_lines(args.action(args), lambda name, value: format_figure(value))
+        lines = figure_lines(args.action(args), format_figure)
     except ReductionError as error:
         print(f"{prefix}: {error}", file=sys.stderr)
         return 1
