@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, again later from the
 plan and the specification alone, and once more after the first circuit (V1 to
-V6, DR8 to DR11). T1 was found by the model bench's own table check. Each finding below names the case that
+V6, DR8 to DR11) and after the signed-off circuit (P1 to P8, DR12 to DR16). T1 was found by the model bench's own table check. Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -196,6 +196,123 @@ entry says otherwise.
      - Bit 0 is set again from the final code before the calibrated state.
      - model bench, whose table row at the trimmed code must repeat the
        calibrated state within 0.01 dB at every corner
+
+   * - P1
+     - No decoupling on vdd_rf. With each supply through 1 nH and 0.1 ohm and
+       the ground through 0.1 nH, S21 at ss_hot fell from 10.19 and 10.60 dB
+       to 7.64 and 9.84 dB.
+     - high
+     - Every RF bench feeds the chip through one application-circuit include.
+       vdd_rf has 100 pF bare and 50 pF through 6.5 ohm at the top of Ld, and
+       vdd 20 pF bare and 20 pF through 10 ohm. Ls was sized again with the
+       feeds in place. A planted fault enters the bare capacitor at a tenth.
+     - sparam, noise, stability, function, calibration, drift, linearity,
+       trim range, crossings and the model's block runs, all through the
+       application circuit; the planted fault on ``s21_2g44``
+   * - P2
+     - The margins left at ss_hot (0.22 and 0.62 dB) were thinner than what
+       50 pH more under Ls and 50 fF more at M2's drain take away.
+     - high
+     - The three wiring inductances (M1's source, M2's gate loop, M2's drain)
+       are explicit 50 pH elements in the core. The 11 dB aims were tried
+       three times and are not met (best 10.99 and 10.25 dB). The upper
+       band's least S21 is a row of its own.
+     - sparam (``s21_band_5g`` row), the design note on the gain aims,
+       pending list
+   * - P3
+     - K at code 63 with cal_en high fell to 0.70 at ss, -40 C, 1.2 V with
+       50 pH more in L3, and the stability crossings never ran cold at the
+       upper supply.
+     - high
+     - L3 is 0.085 nH with 8.5 ohm of damping in its branch. The stability
+       bench runs with the gate loop's wiring at twice its estimate. Rows of
+       the project's own cover ss_cold and ff_cold at 1.2 and 1.32 V.
+     - stability (``k_min``, ``mu_min``, ``cascode_loop`` and their
+       ``_cold_supply`` rows)
+   * - P4
+     - The trim's range was sized without mismatch at the corners. The full
+       code gave 1.10 of the need at ss_cold, and the model's draws reached
+       code 0 at ff_cold.
+     - medium
+     - bias_dac's base cell and LSB were sized again for 4 sigma of the
+       need's spread (see DR16).
+     - trim range (``trim_code_margin`` and ``trim_current_error`` rows,
+       10 mismatch samples at ss_cold, ff_cold and ff_hot)
+   * - P5
+     - The sensing replica is interdigitated with its own cascode, not with
+       M1, so its ratio to M1 is never on a layout while M1 is undrawn.
+     - medium
+     - Not built yet. The RF core is drawn in a later revision.
+     - pending list (``rf_core``)
+   * - P6
+     - The lower band peaked at 2.15 to 2.3 GHz at every corner, so S21 at
+       2.44 GHz spread 8.4 dB over the corners.
+     - low
+     - The output network was tuned again with the feeds. The lower band now
+       peaks near 2.38 GHz at tt. Centring it on 2.44 GHz cost the crossing of
+       ss with bcs passives its 10 dB at 5.2 GHz, so it was not taken.
+     - CI prints the spread of S21 at both centres over the corners and the
+       worst S22 (``tools/spread.py``); pending list
+   * - P7
+     - The comparator's offset bench drove the replica side from an ideal
+       source, the replicas' source resistors followed an old Ls, the FSM's
+       bridge drove the full vdd during the ramp, cmp was unloaded in two
+       benches and mu's least value was printed too short.
+     - low
+     - The offset bench feeds the replica side through the replica's own
+       output resistance. The FSM's outputs reach the pins through kit
+       buffers on the ramping logic rail, and cmp enters the logic through a
+       kit buffer. mu is printed to six significant figures. The calibration
+       bench prints VG1's remaining settling error at each bit's decision.
+     - comparator configuration, function, calibration, stability, the
+       d_cosim link test
+   * - P8
+     - The ground bond was common to the input loop and the output's return,
+       which gave K = 0.78 at 12 GHz at ss_hot with the feeds and the
+       decoupling.
+     - high
+     - M1's source returns on a pin of its own (vss_ls) through its own
+       0.1 nH, counted in the degeneration. The gate loop's remaining path
+       through the common bond is damped by the resistor in L3's branch.
+     - stability at every corner and code with the application circuit
+   * - DR12
+     - The gate loop's 50 pH added to L3's 0.16 nH gives the 0.21 nH that
+       broke K, and twice the estimate 0.26 nH.
+     - high
+     - L3 is 0.085 nH, so L3 and twice the wiring make 0.185 nH, with 8.5 ohm
+       of damping in the branch.
+     - stability rows, gate loop's wiring at 100 pH; sparam L3 enhancement
+       printed
+   * - DR13
+     - Damping the feed's resonance to a Q near 1 puts several ohms in series
+       with Ld and costs 2 to 4 dB at 2.44 GHz.
+     - medium
+     - Two thirds of the decoupling are bare, so the supply's real part is
+       0.066 ohm at 2.44 GHz and 0.014 ohm at 5.2 GHz, with a Q of 4.0 at the
+       feed's resonance near 0.44 GHz.
+     - sparam and stability with the application circuit; the design note on
+       the supply feeds
+   * - DR14
+     - A replica on M1's source strap that keeps its 16 times resistor counts
+       the Ls drop twice.
+     - medium
+     - Settled with the drawn core in a later revision.
+     - pending list (``rf_core``)
+   * - DR15
+     - The CPU time of the revision is 220 to 250 minutes, over CI's 30
+       minutes on 8 cores.
+     - medium
+     - The stability sweep runs on a log grid, the longest benches start
+       first, and CI runs at most 8 simulations at once.
+     - CI's wall time, printed at its end
+   * - DR16
+     - The range was sized on the sensing replica and the comparator only.
+       The need's sigma also holds the diode replica and the DAC cells, about
+       2.7 percent.
+     - low
+     - The base cell and the LSB were sized for 4 sigma of that spread at
+       every corner and crossing.
+     - trim range rows; the design note on the DAC's trim range
 
 The reviewers also worked these cases through the plan and found them sound.
 Each now has a test or run of its own.
