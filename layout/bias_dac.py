@@ -8,7 +8,7 @@ UNIT = {"w": "4u", "l": "1u", "ng": 1}
 HALF = {"w": "2u", "l": "1u", "ng": 1}
 UNIT_HEIGHT, HALF_HEIGHT = 4.0, 2.0
 DIODE = {"w": "2u", "l": "0.25u", "ng": 1}
-RSIL = {"w": "10u", "l": "1.84u"}
+RSIL = {"w": "10u", "l": "0.5u"}
 RB = {"w": "1u", "l": "7.4u"}
 CD = {"w": "50u", "l": "50u"}
 
@@ -265,9 +265,9 @@ block.rect("Metal2", riser, top + 0.2, riser + 0.29, high)
 block.cuts("Via2", riser, low, riser + 0.29, high)
 
 # source resistor below, its upper bar on the sources and its lower bar on vss
-rsil_x, rsil_y = centre_x - 5.0, bottom - 3.05
+rsil_x, rsil_y = centre_x - 5.0, bottom - 1.71
 block.place("rsil", rsil_x, rsil_y, **RSIL)
-block.rect("Metal1", rsil_x + 0.02, rsil_y + 1.91, rsil_x + 9.98, bottom - 0.5)
+block.rect("Metal1", rsil_x + 0.02, rsil_y + 0.57, rsil_x + 9.98, bottom - 0.5)
 for x0 in fingers[1:-1]:
     block.rect("Metal1", x0 + 0.07, bottom - 0.55, x0 + 0.23, bottom)
 

@@ -7,7 +7,7 @@ from common import Block
 M1 = {"w": "2u", "l": "0.25u", "ng": 1}
 M2 = {"w": "6.4u", "l": "0.13u", "ng": 1}
 SWITCH = {"w": "96u", "l": "0.13u", "ng": 12}
-RSIL = {"w": "10u", "l": "1.84u"}
+RSIL = {"w": "10u", "l": "0.5u"}
 
 # one row of separate devices, m1 (a) and m2 (b) as abbaabba between dummies
 ROW = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
@@ -30,9 +30,9 @@ VG2_TRACK = (-0.52, -0.22)
 # wide metal1 keeps 0.25 um from the strips it runs beside
 WIDE_SPACE = 0.25
 
-RSIL_Y = -3.0
+RSIL_Y = -1.66
 RSIL_BAR = (0.02, 9.98)
-TAP_Y = (-5.0, -4.2)
+TAP_Y = (-3.66, -2.86)
 SWITCH_X, SWITCH_Y = 2.0, 8.0
 SWITCH_PITCH = 0.51
 NTAP_X = SWITCH_X + 6.42 + 1.2
@@ -119,7 +119,7 @@ block.rect("Metal2", min(dc_span), DC_TRACK[0], max(dc_span), DC_TRACK[1])
 # source resistor under the row, its upper bar on sr and its lower bar on vss
 rsil_x = left[1] - 0.05
 block.place("rsil", rsil_x, RSIL_Y, **RSIL)
-sr_bar = (RSIL_Y + 1.91, RSIL_Y + 2.17)
+sr_bar = (RSIL_Y + 0.57, RSIL_Y + 0.83)
 vss_bar = (RSIL_Y - 0.33, RSIL_Y - 0.07)
 
 # sr in metal1 only, a plate on the bar and three wide legs up to the sources
