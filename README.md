@@ -17,14 +17,32 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 
 ```
  rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS cells mirroring the reference diode,
-                                              M1 -- Ls -- vss            base + 6 binary + half-LSB cells,
-                                              M2 (gate: L3, C3, R2)      diode replica of M1 (1:16), CD, RB
+                                              M1 -- Ls -- vss_ls         base + 6 binary + half-LSB cells,
+                                              M2 (gate: L3, R3, C3, R2)  diode replica of M1 (1:16), CD, RB
  rfout <- output network (dual band, notch) <- M2 drain       cascode_bias: rppd divider -> VG2
+           vdd_rf decoupling at the top of Ld (100 pF bare, 50 pF damped), vdd decoupling (20 pF bare, 20 pF damped)
 
  iref (500 uA sink) -> comparator: PMOS reference diode, always on -> gate of every DAC cell
  VG1, VG2 -> replica (1:16 of M1 and M2, enable switch) -> irep <- PMOS copy of iref (comparator)
               comparator: 1 kohm from irep to a 0.75 vdd level, NMOS preamp, StrongARM latch, SR latch -> cmp
  cal_fsm (SystemVerilog SAR, 10 MHz) -> code[5:0], half, cal_en, strobe -> kit buffers -> bias_dac, replica, comparator
+```
+
+## Application circuit
+
+The amplifier is specified and signed off in the application circuit of
+benches/include/application.inc, which every RF bench includes. Each supply
+pin is fed through 1 nH and 0.1 ohm, a bond wire and its pad. The core's
+ground vss and M1's source return vss_ls each go to the exposed pad through
+several down bonds, 0.1 nH each. The ports are referred to the RF pads, with
+80 fF of pad and ESD load on each.
+
+```
+ vdd_rf supply --0.1 ohm--1 nH--+ vdd_rf pin     vdd supply --0.1 ohm--1 nH--+ vdd pin
+                                |                                            |
+                      on-chip decoupling                           on-chip decoupling
+ rfin pad (80 fF) -- 50 ohm     vss pin --0.1 nH-- exposed pad    vss_ls pin --0.1 nH-- exposed pad
+ rfout pad (80 fF) -- 50 ohm
 ```
 
 ## Results
@@ -72,20 +90,24 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which CI prints after every run. CI fails
 on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
-Four planted faults come with the parts they test. Each is a patch that
+Five planted faults come with the parts they test. Each is a patch that
 `signoff run` applies to a copy of the project, and the configuration names the
 check that must fail. The datasheet lists what caught each one in the CI run.
 
 | Patch | Slip | Configuration | Must fail |
 |---|---|---|---|
-| tests/faults/ls_decimal.patch | Ls entered as 1.64 nH instead of 0.164 nH | signoff/lna.toml | the s21_5g2 row |
+| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | signoff/lna.toml | the s21_5g2 row |
+| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um, a tenth of its 100 pF | signoff/lna.toml | the s21_2g44 row |
 | tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | signoff/lna.toml | the model_s21_2g44 row |
 | tests/faults/fsm_sense.patch | the trial bit cleared on the wrong comparator sense | signoff/lna.toml | the logic_failures row |
 | tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba | signoff/replica.toml | lvs |
 
-CI runs `make rtl gmid layout model`, `make rules` and `make test`, then every
-configuration in signoff/ side by side. It prints signoff/pending and fails on
-any verdict other than `SIGNOFF PASS` or `SIGNOFF OPEN`.
+CI runs `make rtl gmid layout model`, `make rules` and `make test`, then
+signoff/lna.toml on all cores but two and the other configurations one after
+another beside it on two, so that at most one simulation runs a core. It
+prints the spread of S21 over the corners (`tools/spread.py`), signoff/pending
+and its own wall time, and fails on any verdict other than `SIGNOFF PASS` or
+`SIGNOFF OPEN`.
 
 ## Fresh machine
 
@@ -112,7 +134,7 @@ rest of build/.
 | `make function` | runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
 | `make signoff` | `signoff run signoff/lna.toml` |
 | `make crossings` | runs the crossings configuration and writes doc/crossings.rst |
-| `make spread` | prints the spread of S21 at both bands over the corners of the last lna and crossings runs, and the least S22 where it is a row |
+| `make spread` | prints the spread of S21 at both bands over the corners of the last lna and crossings runs, and the worst S22 where it is a row |
 | `make logic` | runs the logic testbench of cal_fsm into build/logic |
 | `make flow` | runs the stock OpenROAD flow on cal_fsm into build/flow and times it at both corners |
 | `make model-yield` | builds every-code tables at the five corners and runs the model over 1000 mismatch draws into doc/model_yield.rst |
@@ -130,12 +152,12 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | Cell | File | Contents | View in the sign-off |
 |---|---|---|---|
 | coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
-| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.164 nH), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.16 nH), C3 (30 pF), R2, the input and output networks with their notches, DC blocks | schematic with estimated wire loads |
-| cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.95 vdd | schematic |
+| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.051 nH, returning on vss_ls), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.085 nH) with R3 (8.5 ohm), C3 (72 pF), R2, the input and output networks with their notches, DC blocks, 50 pH of wiring in M1's source, M2's gate loop and M2's drain, the vdd_rf decoupling | schematic with estimated wire loads |
+| cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.98 vdd | schematic |
 | bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate: base cell (134 fingers), binary cells (1 to 32 fingers), half-LSB cell, diode replica of M1 with rsil in its source, CD, RB | extracted layout (layout/bias_dac.py) |
 | replica | cells/replica.spice | four M1 fingers, rsil in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
 | comparator | cells/comparator.spice | PMOS reference diode on iref (156 fingers) and its copy into irep (160 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
-| haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them | schematic |
+| haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them, the vdd decoupling | schematic |
 | cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, done on the 34th clock edge after reset release | d_cosim in the transient benches; standard cells by flow/run.sh |
 | amplifier model | model/haltrim_lna.va | Verilog-A two-port whose S11, S21 and NF come from a per-code table of the transistors at the same corner | OpenVAF, in the model bench |
 
@@ -145,7 +167,7 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 |---|---|---|---|
 | sparam | benches/sparam.sp | `python3 -m haltrim.post sparam` | after an op-based trim search on the preamp's DC sign: S21, S11 and S22 at 2.44 and 5.2 GHz, the least S21 and greatest S11 over 2.400 to 2.4835 GHz and 5.15 to 5.35 GHz, and the L3 enhancement (S21 less S21 with L3 shorted by a milliohm across it, same operating point) at both bands |
 | noise | benches/noise.sp | `python3 -m haltrim.post noise --noiseless-source` | nf at both bands, from .noise, referred to T0 = 290 K |
-| stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states (the 64 half-off states with cal_en high and strobe low, as the search visits them, and the 64 half-on states with cal_en low), least conductance at M2's source where its susceptance crosses zero, to 40 GHz |
+| stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states (the 64 half-off states with cal_en high and strobe low, as the search visits them, and the 64 half-on states with cal_en low), least conductance at M2's source where its susceptance crosses zero, to 40 GHz; a log grid of 60 points a decade, with the gate loop's wiring at twice its estimate (100 pH) |
 | function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage over the whole run |
 | calibration | benches/calibration.sp | `python3 -m haltrim.post calibration ...` | current error before and after calibration, for the mismatch samples |
 | drift | benches/drift.sp | `python3 -m haltrim.post drift` | the trim search at the corner's own supply and temperature, then with the code frozen at 1.08 and 1.32 V and -40 and 85 C: S21 at both bands, M1's current, VG2 and M1's VDS |
@@ -156,6 +178,7 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | logic | `python3 tb/run.py` | the command | failures and unknown outputs of the Icarus testbench of cal_fsm |
 | flow | `flow/run.sh` | the command | setup and hold slack at the slow and fast corners with a 5 % derate, route and rule violations |
 | replica_ratio | benches/replica_ratio.sp | in the deck | the replica's current against a sixteenth of M1's at the same VG1 and VG2 |
+| trim_range | benches/trim_range.sp | in the deck | the op-based trim search on mismatch samples at ss_cold, ff_cold and ff_hot: the final code, its distance from the nearer rail and M1's current error |
 
 Every bench's reference is a cascoded kit NMOS mirror (benches/include/iref_sink.inc)
 fed by an ideal 500 uA, with 1 Mohm from the pin to ground. It holds its current
