@@ -5,7 +5,7 @@
 .include include/application.inc
 
 .param vdd=1.2
-.param ramp=0.5u release=1.0u tones=5.0u
+.param ramp=0.2u release=0.8u tones=4.8u
 .param atone=20m
 
 * supplies ramp together through the application circuit, the bench's own logic on a third rail
@@ -45,7 +45,7 @@ rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(strobe) v(xtop.vg1) v(rfout) v(src)
-tran 1n 5.045u 0 1n
+tran 1n 4.845u 0 1n
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
 let v_vdd = v(vdd)

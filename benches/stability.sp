@@ -51,9 +51,9 @@ while code < 64
     else
       set state = "c{$&code}_h{$&half}"
     end
-    * log grid, 60 points a decade, 4 percent steps across the feed's and the gate loop's resonances;
+    * log grid, 40 points a decade, 6 percent steps across the feed's and the gate loop's resonances;
     * it stops past 40 GHz because the last point of a decade grid falls short of its stop
-    sp dec 60 0.1e9 42e9
+    sp dec 40 0.1e9 43e9
     let zd1 = 1meg*(1 + s_3_3)/(1 - s_3_3)
     wrdata stab_{$state}.dat s_1_1 s_2_1 s_1_2 s_2_2
     wrdata loop_{$state}.dat zd1

@@ -31,8 +31,8 @@ MU_STOP = 20e9
 START = 0.1e9
 
 # the function bench's post flags, reset release and end of the calibration record
-RELEASE = 1.0e-6
-UNTIL = 5.0e-6
+RELEASE = 0.8e-6
+UNTIL = 4.8e-6
 
 GAIN_MIN_DB = 10
 S11_MAX_DB = -10
