@@ -50,3 +50,7 @@ by 12.5 percent at 1.32 V and -40 C and by 2.3 percent at 1.08 V and 85 C, and
 at ff_hot, calibrated at 1.32 V and 85 C, it fell by 8.5 percent at 1.08 V and
 85 C, where S21 at 5.2 GHz fell from 11.33 to 10.53 dB. The drift row holds
 that least S21 at 10 dB or more, and the current change is printed.
+
+The base cell and the LSB were sized again afterwards for the trim's range
+under mismatch, as the design note "Trim range of bias_dac under mismatch"
+describes.
