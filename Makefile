@@ -90,15 +90,16 @@ linearity-corners: rtl layout model
 
 # every code at every corner through the model bench, then 1000 mismatch draws on the model;
 # the table is written even when a corner fails, and the target then fails with it
-MISMATCH_CODES := 35,31,21,25,19,30,29,36,28,34
-MISMATCH_SOURCE := CI run of commit 793f58f
+MISMATCH_CODES := 27,29,28,26,28,28,30,23,27,30
+MISMATCH_SOURCE := signoff sim at commit c1999ed
 
 .PHONY: model-yield $(CORNERS:%=model-yield-%)
 
 model-yield: rtl layout model
 	-$(MAKE) -k $(CORNERS:%=model-yield-%)
 	$(PYTHON) -m haltrim.model_yield build/model_yield doc/model_yield.rst \
-	  --mismatch-codes $(MISMATCH_CODES) --mismatch-source "$(MISMATCH_SOURCE)"
+	  --mismatch-codes $(MISMATCH_CODES) --mismatch-source "$(MISMATCH_SOURCE)" \
+	  --run "commit $$(git rev-parse --short HEAD)"
 
 $(CORNERS:%=model-yield-%): model-yield-%:
 	mkdir -p build/model_yield

@@ -7,8 +7,8 @@ import pytest
 
 from haltrim import ReductionError
 from haltrim.model import Point, Row, ideal_code
-from haltrim.model_yield import (Dac, gain_at, group_devices, instances, kit_sigmas, mos_sigma, rppd_sheet,
-                                 rppd_sigma, search, summary)
+from haltrim.model_yield import (Dac, document, gain_at, group_devices, instances, kit_sigmas, main, mos_sigma,
+                                 rppd_sheet, rppd_sigma, search, summary)
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = {
@@ -139,3 +139,15 @@ def test_summary_counts_each_failing_draw_once(low_band_first):
     assert line["failures"] == 3
     assert line["yield_pct"] == pytest.approx(25.0)
     assert min(line["s21_2g44_least"], line["s21_5g2_least"]) == pytest.approx(9.0)
+
+
+def test_document_names_the_run_of_its_core():
+    text = document({}, {"tt": "run failed"}, "commit 1234abc")
+    assert "Every run here was made at commit 1234abc, so the RF core (the lna_core schematic)" in text
+
+
+def test_a_yield_run_needs_its_commit(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main([str(tmp_path), str(tmp_path / "yield.rst")])
+    assert "--run" in capsys.readouterr().err
+    assert not (tmp_path / "yield.rst").exists()
