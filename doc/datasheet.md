@@ -26,7 +26,8 @@ pins below.
 |---|---|---|---|---|
 | vdd_rf | haltrim_lna | supply | 1.08 to 1.32 V | LNA core only, so that its current is M1's |
 | vdd | haltrim_lna | supply | same as vdd_rf | bias, replica, comparator and the kit's logic cells |
-| vss | haltrim_lna | ground | 0 V | substrate and return |
+| vss | haltrim_lna | ground | 0 V | substrate and return of everything but M1's source |
+| vss_ls | haltrim_lna | ground | 0 V | M1's source return through Ls, bonded on its own |
 | rfin | haltrim_lna | input | 50 ohm, AC coupled | RF input |
 | rfout | haltrim_lna | output | 50 ohm, AC coupled | RF output |
 | iref | haltrim_lna | input | 500 uA sink, compliance down to 0.25 V | reference, always on |
@@ -37,6 +38,34 @@ pins below.
 | cmp | cal_fsm | input | CMOS | from haltrim_lna |
 | code[5:0], half, cal_en, strobe | cal_fsm | output | CMOS | to haltrim_lna |
 | done | cal_fsm | output | CMOS | high once the calibration has ended |
+
+## Application circuit
+
+The amplifier is specified in the circuit below, which every RF bench
+includes (benches/include/application.inc). Each supply pin is fed through
+1 nH and 0.1 ohm, a bond wire and its pad. The two grounds go down to the
+exposed pad through several bonds each, 0.1 nH for each group. M1's source
+returns on vss_ls, so that the bond of the output network, the decoupling and
+the logic stays out of the input loop, and that bond is part of the
+degeneration. The ports are referred to the RF pads, each with 80 fF of pad
+and ESD load.
+
+```
+ vdd_rf source --[0.1 ohm]--[1 nH]--o vdd_rf          vdd source --[0.1 ohm]--[1 nH]--o vdd
+                                    |                                                 |
+                           100 pF || 50 pF + 6.5 ohm                      20 pF || 20 pF + 10 ohm
+                           (on chip, at the top of Ld)                    (on chip)
+                                    |                                                 |
+ exposed pad --[0.1 nH]-------------o vss ---------------------------------------------+
+ exposed pad --[0.1 nH]-------------o vss_ls (M1's source, through Ls and 50 pH of wiring)
+
+ 50 ohm source --o rfin (80 fF pad)              rfout (80 fF pad) o-- 50 ohm load
+```
+
+The on-chip decoupling of vdd_rf rings with the 1 nH feed near 0.44 GHz with
+a Q of about 4. Its bare part keeps the supply's real part at the top of Ld
+below 0.07 ohm in both bands. The cap_cmim area of the decoupling is about
+0.1 mm^2 for vdd_rf and 0.027 mm^2 for vdd.
 
 ## Operating conditions
 
