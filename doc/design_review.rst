@@ -215,7 +215,7 @@ entry says otherwise.
      - high
      - The three wiring inductances (M1's source, M2's gate loop, M2's drain)
        are explicit 50 pH elements in the core. The 11 dB aims were tried
-       three times and are not met (best 10.99 and 10.25 dB). The upper
+       three times and are not met (best 10.99 and 10.24 dB). The upper
        band's least S21 is a row of its own.
      - sparam (``s21_band_5g`` row), the design note on the gain aims,
        pending list

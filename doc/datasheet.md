@@ -10,6 +10,8 @@ approximation loop sets the drain current of the input device M1 to 16 times
 the reference current (8 mA for 500 uA), so that the gain holds over process,
 supply and temperature. The loop's logic, cal_fsm, is a synthesisable
 SystemVerilog block that is placed and routed with the kit's standard cells.
+Every figure is taken in the application circuit below, with the supplies and
+grounds fed through their bonds and the supply decoupled on chip.
 
 Every figure in this datasheet comes from the CI run named under Verification,
 unless its table names another run. Each table states its view: the
@@ -94,20 +96,20 @@ whole-circuit run.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 15.14 | 12.25 | 10.22 | 18.64 | 16.64 |
-| S21 at 5.2 GHz (dB) | at least 10 | 12.50 | 12.58 | 10.62 | 13.31 | 11.51 |
-| S11 at 2.44 GHz (dB) | at most -10 | -22.7 | -19.7 | -23.4 | -16.1 | -14.3 |
-| S11 at 5.2 GHz (dB) | at most -10 | -13.5 | -12.1 | -11.5 | -13.4 | -12.3 |
-| S22 at 2.44 GHz (dB) | none | -4.2 | -2.4 | -2.4 | -8.2 | -7.8 |
-| S22 at 5.2 GHz (dB) | none | -11.3 | -7.9 | -8.5 | -14.3 | -16.0 |
-| NF at 2.44 GHz (dB) | at most 5.0 | 2.76 | 2.64 | 3.78 | 1.98 | 2.93 |
-| NF at 5.2 GHz (dB) | at most 5.0 (stretch 4.0) | 2.80 | 2.31 | 3.58 | 2.26 | 3.44 |
-| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.01 | 12.12 | 10.10 | 18.55 | 16.55 |
-| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.38 | 12.44 | 10.49 | 13.25 | 11.47 |
-| Notch rejection, tone at 3.52 GHz (dB) | none | 28.8 | 21.3 | 21.3 | 33.9 | 34.0 |
-| Least S21, 2.400 to 2.4835 GHz (dB) | none | 13.82 | 10.59 | 8.60 | 17.86 | 15.86 |
-| Least S21, 5.15 to 5.35 GHz (dB) | none | 12.16 | 12.02 | 10.07 | 13.18 | 11.39 |
-| Supply power after calibration (mW) | at most 16 at tt | 11.02 | 9.72 | 9.89 | 12.18 | 12.46 |
+| S21 at 2.44 GHz (dB) | at least 10 | 15.55 | 12.95 | 10.99 | 16.94 | 15.09 |
+| S21 at 5.2 GHz (dB) | at least 10 | 12.29 | 12.42 | 10.61 | 13.01 | 11.32 |
+| S11 at 2.44 GHz (dB) | at most -10 | -25.8 | -13.2 | -14.8 | -14.9 | -13.5 |
+| S11 at 5.2 GHz (dB) | at most -10 | -12.4 | -11.5 | -11.0 | -12.4 | -11.5 |
+| S22 at 2.44 GHz (dB) | none | -6.8 | -4.0 | -3.9 | -4.8 | -4.8 |
+| S22 at 5.2 GHz (dB) | none | -13.9 | -9.0 | -9.5 | -22.5 | -24.4 |
+| NF at 2.44 GHz (dB) | at most 5.0 | 2.93 | 2.90 | 4.10 | 2.06 | 3.03 |
+| NF at 5.2 GHz (dB) | at most 5.0 (stretch 4.0) | 2.69 | 2.20 | 3.42 | 2.15 | 3.29 |
+| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.42 | 12.80 | 10.85 | 16.91 | 15.07 |
+| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.14 | 12.27 | 10.47 | 12.93 | 11.26 |
+| Notch rejection, tone at 3.52 GHz (dB) | none | 26.3 | 19.8 | 19.9 | 32.2 | 32.4 |
+| Least S21, 2.400 to 2.4835 GHz (dB) | none (aim 10) | 14.43 | 11.04 | 9.12 | 16.27 | 14.41 |
+| Least S21, 5.15 to 5.35 GHz (dB) | at least 10 (own row) | 11.91 | 11.82 | 10.03 | 12.91 | 11.22 |
+| Supply power after calibration (mW) | at most 16 at tt | 11.02 | 9.74 | 9.89 | 12.21 | 12.46 |
 
 The NF is an estimate from .noise at the calibrated operating point, referred
 to T0 = 290 K. ngspice has no periodic noise analysis, and the clocked parts are
@@ -118,10 +120,17 @@ off after calibration. The noise figure at 5.2 GHz meets the stretch aim of
 
 ![Noise figure at the five corners](plot_nf.png)
 
+S21 at 2.44 GHz spreads 5.95 dB over the five corners and the three
+crossings (10.99 dB at ss_hot to 16.94 dB at ff_cold), and S21 at 5.2 GHz
+2.76 dB (10.24 dB at ss with bcs passives to 13.01 dB at ff_cold), as CI prints
+them. The lower band peaks near 2.38 GHz at tt, so S21 at 2.44 GHz still falls
+at the slow corners with the wcs capacitors.
+
 IIP3 near 2.44 GHz, from two tones at 2.42 and 2.46 GHz at -30 dBm each, is
--4.5 dBm at tt in the CI run, against a stretch aim of -10 dBm. The other
-corners are not run in CI. `make linearity-corners`, run at commit 31c8148,
-wrote the table of all five in doc/linearity.rst. Its worst corner is ff_cold at -10.7 dBm,
+-5.5 dBm at tt in the CI run, against a stretch aim of -10 dBm. The other
+corners are not run in CI. `make linearity-corners`, run at commit 31c8148 on
+the core before the application circuit, wrote the table of all five in
+doc/linearity.rst. Its worst corner is ff_cold at -10.7 dBm,
 below the stretch aim. At tt and at both ff corners the intercept from
 -25 dBm tones is 2.7 to 4.2 dB lower than from -30 dBm tones, so the IM3 slope
 is near 4 rather than 3 there, and the intercept depends on the level at
@@ -147,9 +156,10 @@ switches the replica and comparator off, and raises done. done rises on the
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Clock cycles from reset release to a settled current | at most 40 | 34 | 34 | 34 | 34 | 34 |
-| Final code | 3 or more from either rail | 30 | 48 | 47 | 19 | 18 |
-| M1 current error after calibration (%) | at most 8 | 0.08 | 1.59 | 0.15 | 0.15 | 1.44 |
-| M1 current error at the reset code (%) | printed | 0.51 | 10.36 | 8.34 | 7.53 | 9.43 |
+| Final code | 3 or more from either rail | 26 | 37 | 36 | 20 | 19 |
+| M1 current error after calibration (%) | at most 8 | 0.04 | 1.20 | 0.05 | 0.54 | 1.58 |
+| M1 current error at the reset code (%) | printed | 6.0 | 35.3 | 29.3 | 5.4 | 7.3 |
+| VG1's remaining settling error at the worst bit's decision (half LSBs) | printed | 0.42 | 1.98 | 0.85 | 0.14 | 0.05 |
 | Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.33 | -1.87 | -1.07 | 0.27 | 0.76 |
 | Least iref pin voltage over the whole run, ramp included (V) | at least -0.1 | 0 | 0 | 0 | 0 | 0 |
 
@@ -158,11 +168,23 @@ d_cosim, all settle in 34 cycles:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Final code | 35 | 31 | 21 | 25 | 19 | 30 | 29 | 36 | 28 | 34 |
-| Error after calibration (%) | 1.41 | 0.26 | 3.66 | 0.19 | 2.42 | 0.21 | 0.58 | 1.40 | 1.59 | 0.13 |
-| Error at the reset code (%) | 0.75 | 0.40 | 2.00 | 3.63 | 4.31 | 0.38 | 0.55 | 1.28 | 3.24 | 1.49 |
+| Final code | 25 | 27 | 24 | 22 | 25 | 24 | 26 | 25 | 23 | 24 |
+| Error after calibration (%) | 1.24 | 1.75 | 1.10 | 2.87 | 0.41 | 1.26 | 0.34 | 1.20 | 1.18 | 0.42 |
+| Error at the reset code (%) | 6.27 | 5.52 | 3.80 | 5.52 | 5.67 | 5.83 | 6.29 | 4.19 | 4.72 | 4.97 |
 
-The worst error after calibration is 3.66 percent against a limit of 8.
+The worst error after calibration is 2.87 percent against a limit of 8.
+
+The DAC's LSB is one finger of 4 um by 1 um, 0.94 to 1.00 percent of iref, over
+a base of 78 fingers, so the full code gives 1.35 to 1.42 of iref. The
+trim-range bench runs the op-based trim search on ten mismatch samples at
+ss_cold, ff_cold and ff_hot. Its codes lie 18 to 28 codes inside the nearer
+rail (at least 3, own row), and its current errors are 3.23 percent at most
+(at most 8, own row).
+
+VG1 settles through RB into Cgs1 and, through Lg and L1, the 7.6 pF input DC
+block. At ss_cold about one LSB of VG1 is still to settle when bit 4 is
+decided, so the search there can end one code away from an ideal one. The
+current error at ss_cold (1.20 percent) includes it.
 
 ![Calibration at tt, ss_cold and ff_hot](plot_calibration.png)
 
@@ -170,19 +192,26 @@ The worst error after calibration is 3.66 percent against a limit of 8.
 
 The stability bench sweeps all 128 DAC states at every corner: the 64 states
 with the half cell off and cal_en high, as the search visits them, and the 64
-with the half cell on and cal_en low, as they stay after calibration.
+with the half cell on and cal_en low, as they stay after calibration. It runs
+in the application circuit with the wiring of M2's gate loop at twice its
+50 pH estimate, on a log grid of 40 points a decade from 0.1 to 43 GHz. The
+feed's resonance with the decoupling near 0.44 GHz lies inside the K band.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least Rollett K, 0.1 to 12 GHz | above 1 | 3.37 | 3.20 | 3.73 | 3.34 | 3.00 |
-| Least K, 0.1 to 20 GHz | none | 3.37 | 2.23 | 3.73 | 3.06 | 3.00 |
-| Least mu, 0.1 to 20 GHz | above 1 (own row) | 1.000024 | 1.000029 | 1.000029 | 1.000019 | 1.000019 |
-| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 46.7 | 47.7 | 48.1 | 45.2 | 42.9 |
+| Least Rollett K, 0.1 to 12 GHz | above 1 | 1.75 | 1.33 | 2.27 | 1.36 | 2.31 |
+| Least K, 0.1 to 20 GHz | none | 1.75 | 1.33 | 2.27 | 1.36 | 2.31 |
+| Least mu, 0.1 to 20 GHz | above 1 (own row) | 1.00001 | 1.00002 | 1.00002 | 1.00001 | 1.00001 |
+| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 48.1 | 55.1 | 43.8 | 53.3 | 40.8 |
 
-The least K falls at code 63 at every corner. The least mu lies at 0.1 GHz,
-where the output port is almost fully reflected (|S22| about 0.99998), and
-does not change with the code. The cascode's source conductance stays positive
-at every resonance, so L3 never turns M2's input resistance negative.
+Cold parts at the typical and the upper supply run as corners of the crossings
+configuration: the least K is 1.30 at ss, -40 C, 1.2 V, 1.27 at ss, -40 C,
+1.32 V and 1.40 at ff, -40 C, 1.2 V (ff, -40 C, 1.32 V is ff_cold above).
+
+The least K falls at code 63, near 9.4 to 10 GHz, at every corner. The least
+mu lies at 0.1 GHz, where the output port is almost fully reflected, and does
+not change with the code. The cascode's source conductance stays positive at
+every resonance, so L3 never turns M2's input resistance negative.
 
 ![K and mu over every code](plot_stability.png)
 
@@ -193,12 +222,12 @@ across it, at the same operating point.
 
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 2.44 GHz (dB) | 0.10 | 0.09 | 0.08 | 0.12 | 0.09 |
-| 5.2 GHz (dB) | 0.35 | 0.40 | 0.35 | 0.37 | 0.30 |
+| 2.44 GHz (dB) | 0.06 | 0.06 | 0.05 | 0.04 | 0.03 |
+| 5.2 GHz (dB) | 0.18 | 0.20 | 0.17 | 0.19 | 0.16 |
 
-L3 is 0.16 nH, which puts its resonance with Cgs2 near 15.5 GHz. A larger L3
-gave more gain at 5.2 GHz but took K below 1 at code 63 with cal_en high
-(doc/notes/c3-rf-ground.md).
+L3 is 0.085 nH with 8.5 ohm of rppd in its branch. With the 50 pH of gate-loop
+wiring counted, the branch holds K at every code with the wiring at twice its
+estimate, and L3 adds about 0.2 dB at 5.2 GHz (doc/notes/supply-feeds-and-ground.md).
 
 ## Drift after calibration
 
@@ -207,8 +236,8 @@ the code, and moves to 1.08 and 1.32 V at -40 and 85 C.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least S21 at either band (dB) | at least 10 (own row) | 10.96 | 10.23 | 10.22 | 10.75 | 10.73 |
-| Largest change of M1's current (%) | printed | 7.2 | 14.8 | 12.1 | 9.3 | 11.9 |
+| Least S21 at either band (dB) | at least 10 (own row) | 10.88 | 10.63 | 10.62 | 10.63 | 10.61 |
+| Largest change of M1's current (%) | printed | 7.1 | 14.4 | 11.6 | 9.2 | 12.0 |
 
 A system that must hold the gain over a supply or temperature change should
 calibrate again, because the DAC cells' VSD and M1's VDS follow the supply.
@@ -216,11 +245,14 @@ calibrate again, because the DAC cells' VSD and M1's VDS follow the supply.
 ## Crossings
 
 Three crossings of the process, supply, temperature and passive ranges that
-the five corners leave out are run as corners of their own with the short
+the five corners leave out run as corners of their own with the short
 benches: ss at 1.08 V and 85 C with bcs passives, ff at 1.32 V and 85 C with
 wcs passives, and ff at 1.08 V and 85 C. Every row is met there. The least S21
-is 10.20 dB at 5.2 GHz (ss with bcs passives), the greatest S11 is -11.6 dB and
-the greatest NF 3.85 dB. doc/crossings.rst holds the table.
+is 10.24 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
+10.13 dB there, the greatest S11 -10.8 dB and the greatest NF 3.96 dB. The
+replica's ratio stays within 1.14 percent and the comparator's trip point
+within 1.14 percent. doc/crossings.rst holds the table of an earlier run, on
+the core before the application circuit.
 
 ## Model
 
@@ -237,15 +269,15 @@ with the transistors' S21 at the code of their own trim search.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Transistors' code / model's code | none | 31 / 30 | 48 / 51 | 47 / 47 | 19 / 19 | 18 / 16 |
-| Model S21 at 2.44 GHz (dB) | none | 15.12 | 12.28 | 10.22 | 18.64 | 16.60 |
-| Model S21 at 5.2 GHz (dB) | none | 12.50 | 12.62 | 10.63 | 13.33 | 11.49 |
-| S21 difference at 2.44 GHz (dB) | at most 1 | 0.015 | 0.023 | 0.000 | 0.000 | 0.039 |
-| S21 difference at 5.2 GHz (dB) | at most 1 | 0.016 | 0.028 | 0.000 | 0.000 | 0.040 |
-| Model NF at 2.44 / 5.2 GHz (dB) | none | 2.77 / 2.80 | 2.64 / 2.31 | 3.78 / 3.58 | 1.98 / 2.26 | 2.93 / 3.45 |
+| Transistors' code / model's code | none | 27 / 26 | 37 / 38 | 36 / 36 | 20 / 19 | 19 / 17 |
+| Model S21 at 2.44 GHz (dB) | none | 15.53 | 12.96 | 10.99 | 16.91 | 15.03 |
+| Model S21 at 5.2 GHz (dB) | none | 12.28 | 12.45 | 10.62 | 13.00 | 11.28 |
+| S21 difference at 2.44 GHz (dB) | at most 1 | 0.024 | 0.013 | 0.000 | 0.034 | 0.064 |
+| S21 difference at 5.2 GHz (dB) | at most 1 | 0.024 | 0.014 | 0.000 | 0.031 | 0.060 |
+| Model NF at 2.44 / 5.2 GHz (dB) | none | 2.93 / 2.69 | 2.90 / 2.20 | 4.10 / 3.42 | 2.06 / 2.15 | 3.03 / 3.30 |
 
 Because the model and the transistors are read in the same state, they differ
-only through the code, and S21 moves by 0.5 to 1.2 dB over the whole DAC range.
+only through the code.
 The difference is therefore a check of the calibration against an ideal search
 more than of the model's form (doc/notes/model-row-reach.md).
 
@@ -255,24 +287,27 @@ replica, the diode replica, M1, every DAC cell, the reference diode, its copy
 and the comparator's offset by the kit's sigmas, and an ideal search finds its
 code. doc/model_yield.rst records the results.
 
-The run was made with the circuits, benches and model of commit 31c8148 (the
-every-code tables come from transistors, the draws from the model).
+The run was made with the circuits, benches and model of commit c222551, the
+core with the application circuit and the re-sized DAC (the every-code tables
+come from transistors, the draws from the model).
 
 | Corner | Codes reached | Draws at a rail | Current error, sd and worst (%) | Least S21 (dB) | Yield against 10 dB |
 |---|---|---|---|---|---|
-| tt | 16 to 43 | 0 | 1.64, 5.27 | 12.33 | 100 % |
-| ss_cold | 34 to 63 | 14 | 1.73, 5.58 | 12.18 | 100 % |
-| ss_hot | 33 to 60 | 0 | 1.38, 4.52 | 10.17 | 100 % |
-| ff_cold | 3 to 32 | 0 | 1.91, 6.23 | 13.10 | 100 % |
-| ff_hot | 3 to 26 | 0 | 1.52, 4.86 | 11.31 | 100 % |
+| tt | 17 to 34 | 0 | 1.67, 5.57 | 12.12 | 100 % |
+| ss_cold | 28 to 48 | 0 | 1.77, 5.78 | 12.34 | 100 % |
+| ss_hot | 27 to 44 | 0 | 1.40, 4.70 | 10.55 | 100 % |
+| ff_cold | 10 to 28 | 0 | 1.93, 6.68 | 12.78 | 100 % |
+| ff_hot | 9 to 24 | 0 | 1.53, 4.90 | 11.13 | 100 % |
 
-The ten mismatch samples of the calibration bench spread wider (5.7 codes
-standard deviation at tt) than the kit's sigmas give (4.1). With every random
-term scaled up by that ratio, the yield stays at 100 percent at every corner
-and the least S21 is 10.15 dB (ss_hot), but 69 draws at ss_cold run the DAC to
-code 63 and the worst current error reaches 8.71 percent at ff_cold, above the
-8 percent of the current row. The DAC's range at ss_cold is the first margin
-that mismatch uses up.
+No draw reaches a rail, where the first circuit's DAC ran 14 draws to code 63
+at ss_cold. The ten mismatch samples that set the scaled run (signoff sim at
+commit c1999ed) spread 2.1 codes at tt, less than the kit's sigmas give (2.6),
+so the scaled draws, at 0.79 of the kit's sigmas, are narrower still: their
+worst current error is 5.03 percent (ff_cold). With the random terms at 1.40
+of the kit's sigmas, the first circuit's ratio, the worst error reached
+8.45 percent at ff_cold on the blocks of commit 52ffbcf, and no draw reached a
+rail. That tail comes from the replica's match to M1, which the trim cannot
+remove.
 
 ## Logic block
 
@@ -316,8 +351,8 @@ ff_hot.
 
 | Block | Area (um2) | Wiring (fF) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| bias_dac | 7684 | 774 | largest step between adjacent codes (mean steps) | at most 1.5 | 1.006 | 1.011 | 1.003 |
-| replica | 279 | 37 | replica current against a sixteenth of M1's (%) | at most 1.5 | 0.47 | 0.49 | 0.50 |
+| bias_dac | 8323 | 715 | largest step between adjacent codes (mean steps) | at most 1.5 | 1.007 | 1.016 | 1.005 |
+| replica | 262 | 36 | replica current against a sixteenth of M1's (%) | at most 1.5 | 0.68 | 0.70 | 0.71 |
 | comparator | 10985 | 617 | trip point against the iref pin's current (%) | within 2 | -0.33 | -1.87 | 0.76 |
 
 ![bias_dac](layout_bias_dac.png)
@@ -328,28 +363,30 @@ ff_hot.
 
 | Item | Figure | Aim | Reason |
 |---|---|---|---|
-| S21 at 5.2 GHz over the corners, crossings and drift points | 10.20 dB (ss with bcs passives) | 11 dB, the plan's aim | L3 is held at 0.16 nH for stability, and L4 is at the coil model's 5 nH bound |
-| Least S21 over 2.400 to 2.4835 GHz | 8.60 dB (ss_hot), 9.93 dB (ff with wcs passives) | none in the specification, which sets 10 dB at the band centre | S21 slopes by up to 1.6 dB across the lower band at ss_hot, where the centre has 0.22 dB of margin |
-| IIP3 at ff_cold | -10.7 dBm | -10 dBm stretch, set at tt only | not run in CI; recorded by `make linearity-corners` |
-| CI's wall time | 40 minutes on 8 cores | 30 minutes | see Verification |
-| M1 current error over 1000 model draws with the sigmas scaled to the mismatch run | worst 8.71 % (ff_cold) | 8 %, the limit of the mismatch run's 10 samples (met at 3.66 %) | not analysed further; one ff_cold draw reaches code 0, where the error is no longer trimmed |
+| S21 at both centres over the corners and crossings, with the application circuit | 10.99 dB at 2.44 GHz (ss_hot), 10.24 dB at 5.2 GHz (ss with bcs passives) | 11 dB | three attempts recorded in doc/notes/gain-aims-with-feeds.md; the transistors' gain at the slow hot corners and the input match bound it |
+| Least S21 over 2.400 to 2.4835 GHz | 9.12 dB (ss_hot) | 10 dB; the specification sets 10 dB at the band centre | the lower band peaks near 2.38 GHz at tt and falls across the band at the wcs capacitors |
+| Spread of S21 at 2.44 GHz over the corners | 5.95 dB | 4 dB | centring the lower band on 2.44 GHz took S21 at 5.2 GHz at ss with bcs passives below 10 dB |
+| IIP3 at ff_cold | -10.7 dBm (core before the application circuit) | -10 dBm stretch, set at tt only | not run in CI; recorded by `make linearity-corners` at commit 31c8148 |
+| CI's wall time | 34 minutes on 8 cores | 30 minutes | see Verification |
 
-The core is not drawn. Its coils are the lumped Q = 10 model, since the kit has
-no inductor model for ngspice, and its wiring is estimated. The comparator's
-trip point at ss_cold is 0.13 percentage points inside its bound.
+The RF core is not drawn. Its coils are the lumped Q = 10 model, since the kit
+has no inductor model for ngspice, and its wiring is estimated: 50 pH in M1's
+source, in M2's gate loop and at M2's drain. The comparator's trip point at
+ss_cold is 0.13 percentage points inside its bound, and S21 over 5.15 to
+5.35 GHz at ss_hot 0.03 dB above its own row.
 
 ## Verification
 
 Every figure above, unless a table names another run, comes from one
-`bash .ci/run` on a clean clone of commit 31c8148 with the shared lock beside
-it and an empty HOME. It exited 0 after 2403 s (40 minutes) on the 8 cores of
-the development machine, with the five configurations running side by side,
-and 392 tests passed. Each configuration ended SIGNOFF PASS:
+`bash .ci/run` on a clean clone of commit b2074a2 with the shared lock beside
+it and an empty HOME. It exited 0 after 2046 s (34 minutes) on the 8 cores of
+the development machine, and 442 tests passed. Each configuration ended
+SIGNOFF PASS:
 
 | Configuration | Contents | Verdict |
 |---|---|---|
-| signoff/lna.toml | every specification row at the five corners, the ten mismatch samples, the model, the logic testbench and flow, three planted faults | SIGNOFF PASS |
-| signoff/crossings.toml | the short benches at the three crossings | SIGNOFF PASS |
+| signoff/lna.toml | every specification row at the five corners, the ten mismatch samples, the trim-range samples, the model, the logic testbench and flow, four planted faults | SIGNOFF PASS |
+| signoff/crossings.toml | the short benches at the three crossings, and stability cold at 1.2 and 1.32 V | SIGNOFF PASS |
 | signoff/bias_dac.toml | DRC, LVS, extraction and the DAC step row | SIGNOFF PASS |
 | signoff/replica.toml | DRC, LVS, extraction, the ratio row and one planted fault | SIGNOFF PASS |
 | signoff/comparator.toml | DRC, LVS, extraction and the trip point row | SIGNOFF PASS |
@@ -359,8 +396,9 @@ Each was caught by the check it names:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/ls_decimal.patch | Ls entered as 1.64 nH instead of 0.164 nH | s21_5g2 row, 4.44 dB at ff_hot, all five corners below 10 dB |
-| tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | model_s21_2g44 row, 1.65 dB at ff_cold, two corners above 1 dB |
+| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | s21_5g2 row, 8.26 dB at ss_hot, all five corners below 10 dB |
+| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um | s21_2g44 row, 8.98 dB at ss_hot |
+| tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | model_s21_2g44 row, 2.49 dB at ff_cold, three corners above 1 dB |
 | tests/faults/fsm_sense.patch | the trial bit cleared when cmp is low instead of high | logic_failures row, 310 failures |
 | tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba | LVS of the replica |
 
@@ -369,26 +407,22 @@ folder's creation to its last output:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| function | 5 corners | 795 to 945 s |
-| linearity | tt | 710 s |
-| stability | 5 corners | 460 to 558 s |
-| calibration | 10 mismatch samples | 329 to 407 s |
-| comparator_offset | 5 corners | 118 to 123 s |
-| sparam | 5 corners | 71 to 102 s |
-| flow | once, 2 threads | 96 s |
-| noise | 5 corners | 43 to 86 s |
-| model | 5 corners | 48 to 68 s |
-| drift | 5 corners | 38 to 56 s |
+| function | 5 corners | 685 to 708 s |
+| linearity | tt | 599 s |
+| calibration | 10 mismatch samples | 311 to 344 s |
+| stability | 5 corners | 134 to 282 s |
+| comparator_offset | 5 corners | 112 to 126 s |
+| flow | once, 2 threads | 92 s |
+| model | 5 corners | 34 to 76 s |
+| drift | 5 corners | 28 to 42 s |
+| sparam | 5 corners | 11 to 21 s |
+| noise | 5 corners | 9 to 14 s |
+| trim_range | 30 mismatch samples | 9 to 22 s |
 | logic | once | under 5 s |
 
-CI took 40 minutes against the aim of 30. Three things set that time. With
-eight simulations at once, a run takes about twice as long as alone (the
-stability run at tt took 214 s under `signoff sim` on a lightly loaded machine
-and 460 s in CI).
-signoff starts the benches in the order of the locked rows, so the single
-linearity run starts 25 minutes in and ends last. The extracted bias_dac and
-comparator have a device for every finger (735 MOS), which sets the time of
-every step of the transient runs. The stability sweep took 766 to 1017 s a run in
-the CI run of commit 4d73159. Taking M2's source impedance from a third port of
-the same sweep, and setting the code with alter in place of a reparse, cut one
-state from about 6.7 s to 1.9 s.
+CI ran signoff/lna.toml on six cores and, beside it on two, the layout rules,
+the tests and the other four configurations one after another. Those were done
+after about 16 minutes, so two cores stood idle for the last 18 minutes of the
+lna run. The five function runs and the ten calibration samples, 11 to 12 and
+5 to 6 minutes each on the extracted blocks, take about two thirds of the lna
+configuration's CPU time, and set CI's 34 minutes against the aim of 30.

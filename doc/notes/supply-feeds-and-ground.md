@@ -21,8 +21,9 @@ impedance of the feed and the decoupling alone, computed with ideal elements.
 
 A Q of 2 with damping alone would need several ohms of real part at the top
 of Ld, which costs 2 to 4 dB of S21 at 2.44 GHz. The choice was made from K and
-S21 together: K stays above 1.4 at every code and corner with the feed's
-resonance inside the 0.1 to 12 GHz span. More bare capacitance also raises
+S21 together: K stays at 1.27 or more at every code, corner and cold
+supply crossing (CI run of commit b2074a2) with the feed's resonance inside
+the 0.1 to 12 GHz span. More bare capacitance also raises
 S21 at 2.44 GHz (150 pF gave 0.6 dB more than 50 pF at ss_bcs in the tuning
 runs), and 100 pF was taken for its area.
 
