@@ -31,7 +31,7 @@ xm1_16 d1 vg1 s1 vss sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 * m1's source returns on a pin of its own, so that the ground bond of the output network
 * and the decoupling stays out of the input loop; its bond, 0.1 nH, is the rest of the degeneration
 lw_source s1 s1w 50p
-* ls with its wiring and the bond puts the input near 50 ohm at 2.44 GHz and 35 ohm at 5.2 GHz at tt
+* ls with its wiring and the bond puts the port near 48 ohm at 2.44 GHz and 30 ohm at 5.2 GHz at tt
 xls s1w vss_ls coil l=0.051n
 
 * m2, 64 fingers of 6.4 um by 0.13 um: low vgs2 leaves m1 its headroom
