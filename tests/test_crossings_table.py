@@ -134,3 +134,41 @@ about = "trip point against the pin's current"
     assert "The figures of ``comparator_offset`` come from the drawn block alone" in text
     assert "The figures of ``s21_5g2``, ``nf_2g44``, ``drift_current`` come from the schematic" in text
     assert "Every figure comes from" not in text
+
+
+def restrict(case, row, corners):
+    config = case / "crossings.toml"
+    text = config.read_text()
+    anchor = f'name = "{row}"\n'
+    config.write_text(text.replace(anchor, anchor + f"corners = {corners}\n", 1))
+
+
+def test_row_with_corners_of_its_own(case):
+    # nf_2g44 runs at ff_lowv only, so its ss_bcs value may be absent and is shown as not run
+    restrict(case, "nf_2g44", '["ff_lowv"]')
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if "nf_2g44,ss_bcs" not in line))
+    result, out = make_table(case)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert cells(text, "noise figure at 2.44 GHz") == ["at most 5 dB", "not run", "2.83 dB, met"]
+    assert "noise figure at 2.44 GHz is" not in text
+
+
+def test_row_with_corners_of_its_own_other_order(case):
+    restrict(case, "s21_5g2", '["ss_bcs"]')
+    values = case / "run" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if "s21_5g2,ff_lowv" not in line))
+    result, out = make_table(case)
+    assert result.returncode == 0, result.stderr
+    assert cells(out.read_text(), "S21 at 5.2 GHz after calibration") == ["at least 10 dB", "10.00 dB, met", "not run"]
+
+
+def test_value_outside_a_rows_corners_fails(case):
+    restrict(case, "nf_2g44", '["ff_lowv"]')
+    assert_fails(case, r"is for row 'nf_2g44' at 'ss_bcs', which the configuration does not have")
+
+
+def test_row_naming_an_unknown_corner_fails(case):
+    restrict(case, "nf_2g44", '["ff_cold"]')
+    assert_fails(case, "row nf_2g44 names ff_cold, which is no \\[\\[corner\\]\\] of it")

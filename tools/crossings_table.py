@@ -38,7 +38,17 @@ def read_config(path):
     rows = config.get("spec", [])
     if not corners or not rows:
         raise TableError(f"{path} has no [[corner]] or no [[spec]]")
+    names = [corner["name"] for corner in corners]
+    for row in rows:
+        unknown = [where for where in row.get("corners", []) if where not in names]
+        if unknown:
+            raise TableError(f"{path}: row {row['name']} names {', '.join(unknown)}, which is no [[corner]] of it")
     return config.get("name", Path(path).stem), corners, rows
+
+
+def row_corners(row, corners):
+    """The corners a row runs at: its own list where it has one, else every corner."""
+    return row.get("corners") or [corner["name"] for corner in corners]
 
 
 def read_report(path, name):
@@ -67,8 +77,7 @@ def read_values(path, corners, rows):
     if not lines or lines[0] != COLUMNS:
         raise TableError(f"{path}: the header is not {','.join(COLUMNS)}")
 
-    names = {row["name"] for row in rows}
-    wanted = {corner["name"] for corner in corners}
+    wanted = {(row["name"], where) for row in rows for where in row_corners(row, corners)}
     values = {}
     for number, fields in enumerate(lines[1:], 2):
         if not fields:
@@ -76,7 +85,7 @@ def read_values(path, corners, rows):
         if len(fields) != len(COLUMNS):
             raise TableError(f"{path}: line {number} has {len(fields)} fields where {len(COLUMNS)} are expected")
         row, where, value, unit, netlist = fields
-        if row not in names or where not in wanted:
+        if (row, where) not in wanted:
             raise TableError(f"{path}: line {number} is for row {row!r} at {where!r}, which the configuration does not have")
         try:
             number_value = float(value)
@@ -88,8 +97,8 @@ def read_values(path, corners, rows):
             raise TableError(f"{path}: row {row} at {where} is given twice")
         values[row, where] = (number_value, unit, netlist)
 
-    missing = [f"{row['name']} at {corner['name']}" for row in rows for corner in corners
-               if (row["name"], corner["name"]) not in values]
+    missing = [f"{row['name']} at {where}" for row in rows for where in row_corners(row, corners)
+               if (row["name"], where) not in values]
     if missing:
         raise TableError(f"{path} has no value for {', '.join(missing)}")
     return values
@@ -153,6 +162,9 @@ def render(corners, rows, values, verdict, commit, config_path):
     for row in rows:
         cells = [row.get("about", row["name"]), limit_text(row)]
         for where in corner_names:
+            if where not in row_corners(row, corners):
+                cells.append("not run")
+                continue
             value, unit, _ = values[row["name"], where]
             state = judged(row, value)
             cells.append(f"{value:.2f} {unit}, {state}")
@@ -163,7 +175,7 @@ def render(corners, rows, values, verdict, commit, config_path):
 
     rows_of = {}
     for row in rows:
-        for where in corner_names:
+        for where in row_corners(row, corners):
             rows_of.setdefault(values[row["name"], where][2], [])
             if row["name"] not in rows_of[values[row["name"], where][2]]:
                 rows_of[values[row["name"], where][2]].append(row["name"])
