@@ -251,8 +251,9 @@ wcs passives, and ff at 1.08 V and 85 C. Every row is met there. The least S21
 is 10.24 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
 10.13 dB there, the greatest S11 -10.8 dB and the greatest NF 3.96 dB. The
 replica's ratio stays within 1.14 percent and the comparator's trip point
-within 1.14 percent. doc/crossings.rst holds the table of an earlier run, on
-the core before the application circuit.
+within 1.14 percent. doc/crossings.rst holds the table, written by
+tools/crossings_table.py from the crossings run of the same CI run. The cold
+corners at 1.2 and 1.32 V run the stability rows alone.
 
 ## Model
 
