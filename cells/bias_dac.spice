@@ -3,7 +3,7 @@
 
 * cells mirror the comparator's reference diode, 156 fingers of 2.5 um x 1 um
 * one 4 um finger is the lsb, 1.0 % of iref, so that every corner's need with 4 sigma of
-* mismatch (11 %) lies 9 codes or more inside either rail
+* mismatch (11 %) lies 8 codes or more inside either rail
 
 * base cell, always on
 xmbase vb iref vdd vdd sg13_lv_pmos w=312u l=1u ng=78 ; 0.78 of iref, 0.79 of the least need (ff_hot)
@@ -37,7 +37,7 @@ xrsd sd vss vss rsil w=10u l=0.5u b=0 ; 1.25 ohm, the shortest rsil, for the 1.1
 
 * cd and rb
 xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode's 1/gm
-* rb also charges the 4.5 pF input dc block through lg and l1, which are short at dc,
-* so vg1 settles with about 57 ns at tt and 89 ns at ss_cold
+* rb also charges the 7.6 pF input dc block through lg and l1, which are short at dc,
+* so vg1 settles with about 92 ns at tt and 144 ns at ss_cold
 xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias
 .ends bias_dac

@@ -134,3 +134,13 @@ ff_hot with `--at temp=85,-40` for ss_hot and ff_cold, and at the three
 crossings (signoff/crossings.toml). The stability, calibration, function and
 drift runs were made at commit c1999ed, which changed only the benches and the
 logic testbench's model after 0b2a43d.
+
+## After the retuned core
+
+The core was then retuned for its application circuit, with VG2 at 0.98 of
+vdd, which moves the replicas' drain voltages and with them the needs. In the
+CI run of commit b2074a2 the sparam bench's codes are 27 (tt), 37 (ss_cold),
+36 (ss_hot), 20 (ff_cold) and 19 (ff_hot), and 19 to 36 at the crossings.
+With 4 sigma of about 10.7 codes at ff_hot, the nearest rail is then about
+8 codes away at ff_hot and ff_wcs, against the 3 required. The trim-range
+samples of the same run stay 18 codes or more from either rail.

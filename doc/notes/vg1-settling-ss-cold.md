@@ -7,8 +7,9 @@ bit 3 at ss_cold).
 
 Cause: RB charges Cgs1 and, through Lg and L1, the input DC block. The retuned
 input network has a 7.6 pF DC block in place of 4.5 pF, so VG1's time constant
-grew, and the four cycles between a trial and its strobe no longer give ten
-time constants at ss_cold.
+grew from 57 to 92 ns at tt and from 89 to 144 ns at ss_cold (fitted to VG1's
+decay after each trial in the same record). The 400 ns between a trial and its
+strobe are then 2.8 time constants at ss_cold.
 
 Effect: a bit decided before VG1 settles can leave the search one code from an
 ideal one. The current error after calibration at ss_cold is 1.20 percent in
