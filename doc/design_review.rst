@@ -176,16 +176,18 @@ entry says otherwise.
      - C3 = 2 pF in series with L3 left a capacitive gate branch in both
        bands, so the boost factor was below 1.
      - high
-     - C3 is 30 pF. The input match, Ls, the output tap and C5 were tuned again
-       over the corners. A planted fault (Ls entered as 1.64 nH) checks that
-       the sparam bench catches a slip in the core.
+     - C3 became an RF ground of 30 pF, and 72 pF with the feeds (P1). The
+       input match, Ls, the output tap and C5 were tuned again over the
+       corners. A planted fault (Ls entered at ten times its value) checks
+       that the sparam bench catches a slip in the core.
      - sparam (``s21_5g2`` row and its planted fault), stability
    * - DR11
      - With the L3 and Cgs2 resonance at 15 GHz or above, the boost at
        5.2 GHz is at most about 1 dB.
      - medium
-     - L3 is 0.16 nH (resonance near 15.5 GHz). Larger values gave more gain
-       but K fell below 1 at code 63 with cal_en high.
+     - L3 was 0.16 nH (resonance near 15.5 GHz). Larger values gave more gain
+       but K fell below 1 at code 63 with cal_en high. With the gate loop's
+       wiring counted it is 0.085 nH with damping (DR12).
      - sparam (L3 enhancement printed), stability rows at every corner
    * - T1
      - The trim searches of the sparam, noise, drift and linearity benches

@@ -158,8 +158,8 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
 | lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.051 nH, returning on vss_ls), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.085 nH) with R3 (8.5 ohm), C3 (72 pF), R2, the input and output networks with their notches, DC blocks, 50 pH of wiring in M1's source, M2's gate loop and M2's drain, the vdd_rf decoupling | schematic with estimated wire loads |
 | cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.98 vdd | schematic |
-| bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate: base cell (134 fingers), binary cells (1 to 32 fingers), half-LSB cell, diode replica of M1 with rsil in its source, CD, RB | extracted layout (layout/bias_dac.py) |
-| replica | cells/replica.spice | four M1 fingers, rsil in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
+| bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate, one 4 um by 1 um finger an LSB: base cell (78 fingers), binary cells (1 to 32 fingers), half-LSB cell (2 um), diode replica of M1 with rsil (1.25 ohm) in its source, CD, RB | extracted layout (layout/bias_dac.py) |
+| replica | cells/replica.spice | four M1 fingers, rsil (1.25 ohm) in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
 | comparator | cells/comparator.spice | PMOS reference diode on iref (156 fingers) and its copy into irep (160 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
 | haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them, the vdd decoupling | schematic |
 | cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, done on the 34th clock edge after reset release | d_cosim in the transient benches; standard cells by flow/run.sh |
