@@ -382,7 +382,10 @@ Every figure above, unless a table names another run, comes from one
 `bash .ci/run` on a clean clone of commit b2074a2 with the shared lock beside
 it and an empty HOME. It exited 0 after 2046 s (34 minutes) on the 8 cores of
 the development machine, and 442 tests passed. Each configuration ended
-SIGNOFF PASS:
+SIGNOFF PASS. A second CI run, on a clean clone of commit 08145b8 (which
+changes comments, documents, the crossings-table script and the Ls fault
+patch's context), exited 0 after 2059 s with the same verdicts, the same
+spread of S21 and every fault caught, and 446 tests passed.
 
 | Configuration | Contents | Verdict |
 |---|---|---|
