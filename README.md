@@ -106,11 +106,14 @@ check that must fail. The datasheet lists what caught each one in the CI run.
 | tests/faults/fsm_sense.patch | the trial bit cleared on the wrong comparator sense | signoff/lna.toml | the logic_failures row |
 | tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba | signoff/replica.toml | lvs |
 
-CI runs `make rtl gmid layout model`, then signoff/lna.toml on all cores but
-two, and beside it on two cores `make rules`, `make test` and the other
-configurations one after another, so that at most one simulation runs a core. It
-prints the spread of S21 over the corners (`tools/spread.py`), signoff/pending
-and its own wall time, and fails on any verdict other than `SIGNOFF PASS` or
+CI runs `make rtl gmid layout model`. On eight cores or more it then runs the
+short configurations side by side (crossings on three of every eight cores,
+comparator on two, bias_dac and replica on one each) beside `make rules` and
+`make test`, and after them signoff/lna.toml alone on all cores, so that at most
+one simulation runs a core. On fewer cores the short group runs one
+configuration after another. It prints the
+spread of S21 over the corners (`tools/spread.py`), signoff/pending and its own
+wall time, and fails on any verdict other than `SIGNOFF PASS` or
 `SIGNOFF OPEN`.
 
 ## Fresh machine
