@@ -13,18 +13,18 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .subckt comparator irep iref cal_en strobe cmp vdd vss
 
 * reference diode on the iref pin, kept on so that the dac follows iref
-* 156 fingers of 2.5 um x 1 um in four units, gm/id near 11
-xd1 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
-xd2 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
-xd3 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
-xd4 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=39
+* 390 um x 1 um in four units of ten fingers, gm/id near 11
+xd1 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10 ; few wide fingers keep the extracted netlist small
+xd2 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
+xd3 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
+xd4 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
 
 * copy of iref into the sense node
-* 160 fingers against the diode's 156 make up what its 0.3 V vsd loses to the diode's vsg
-xy1 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
-xy2 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
-xy3 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
-xy4 irep iref vdd vdd sg13_lv_pmos w=100u l=1u ng=40
+* 402 um against the diode's 390 make up what its 0.3 V vsd loses to the diode's vsg
+xy1 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10 ; 10.05 um fingers put the extracted trip point at tt near zero
+xy2 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
+xy3 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
+xy4 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
 
 * sense resistor and level
 * the copy sources and the replica sinks, so only their difference flows in rs

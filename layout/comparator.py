@@ -70,21 +70,22 @@ def stack(x1, y1, x2, y2):
 
 
 # diode (a) and copy (b), common centroid
-UNIT_FINGERS = {"a": 39, "b": 40}
-UNIT_WIDTH = {"a": 0.3 + 39 * 1.38, "b": 0.3 + 40 * 1.38}
+UNIT_FINGERS = 10
+UNIT_WIDTH = 0.3 + UNIT_FINGERS * 1.38
+FINGER_WIDTH = {"a": 9.75, "b": 10.05}
 ROWS = [("a", "b"), ("b", "a"), ("b", "a"), ("a", "b")]
 DUMMY_WIDTH = 0.3 + 2 * 1.38
 UNIT_GAP = 0.8
 DUMMY_GAP = 0.8
-PAIR_PITCH = 8.0
-ROW_HEIGHT = 2.5
+ROW_HEIGHT = FINGER_WIDTH["b"]
+PAIR_PITCH = 2 * ROW_HEIGHT + 3.0
 
 ARRAY_X = 8.0
 CENTRE = 115.0
 LEFT_TAP_Y = 20.0
 ARRAY_Y = 70.0
-COLUMN_X = [ARRAY_X + DUMMY_WIDTH + DUMMY_GAP, ARRAY_X + DUMMY_WIDTH + DUMMY_GAP + UNIT_WIDTH["b"] + UNIT_GAP]
-DUMMY_X = [ARRAY_X, COLUMN_X[1] + UNIT_WIDTH["b"] + DUMMY_GAP]
+COLUMN_X = [ARRAY_X + DUMMY_WIDTH + DUMMY_GAP, ARRAY_X + DUMMY_WIDTH + DUMMY_GAP + UNIT_WIDTH + UNIT_GAP]
+DUMMY_X = [ARRAY_X, COLUMN_X[1] + UNIT_WIDTH + DUMMY_GAP]
 ARRAY_RIGHT = DUMMY_X[1] + DUMMY_WIDTH
 
 IREP_SPINE = (ARRAY_X - 1.6, ARRAY_X - 0.6)
@@ -97,16 +98,18 @@ for row, kinds in enumerate(ROWS):
     y = ARRAY_Y + pair * PAIR_PITCH + upper * (ROW_HEIGHT + 1.0)
     row_y.append(y)
     for column, kind in enumerate(kinds):
-        x = COLUMN_X[column] + (UNIT_WIDTH["b"] - UNIT_WIDTH[kind]) / 2
-        fingers = UNIT_FINGERS[kind]
-        units.append((kind, upper, Mos("pmos", x, y, fingers * 2.5, 1.0, fingers)))
+        finger = FINGER_WIDTH[kind]
+        # the shorter a fingers keep their gate ends on the bar
+        lift = 0 if upper else ROW_HEIGHT - finger
+        unit = Mos("pmos", COLUMN_X[column], y + lift, UNIT_FINGERS * finger, 1.0, UNIT_FINGERS)
+        units.append((kind, upper, y, unit))
     for x in DUMMY_X:
-        Mos("pmos", x, y, 5.0, 1.0, 2)
+        Mos("pmos", x, y, 2 * ROW_HEIGHT, 1.0, 2)
 
 # sources to the ntaps, drains to iref or irep
 IREP_TRACK = (0.35, 2.15)
-for kind, upper, unit in units:
-    outer = unit.y - 0.55 if not upper else unit.top + 0.55
+for kind, upper, y, unit in units:
+    outer = y - 0.55 if not upper else y + ROW_HEIGHT + 0.55
     inner = unit.top + 0.4 if not upper else unit.y - 0.4
     for index in range(unit.ng + 1):
         if index % 2 == 0:
@@ -116,16 +119,16 @@ for kind, upper, unit in units:
         else:
             unit.tap(index, unit.y + IREP_TRACK[0], unit.y + IREP_TRACK[1])
 for y in row_y:
-    block.rect("Metal2", IREP_SPINE[0], y + IREP_TRACK[0], COLUMN_X[1] + UNIT_WIDTH["b"], y + IREP_TRACK[1])
+    block.rect("Metal2", IREP_SPINE[0], y + IREP_TRACK[0], COLUMN_X[1] + UNIT_WIDTH, y + IREP_TRACK[1])
 block.rect("Metal2", IREP_SPINE[0], row_y[0] + IREP_TRACK[0], IREP_SPINE[1], row_y[-1] + IREP_TRACK[1])
 
 # iref gate bars
 for pair in range(2):
     low = ARRAY_Y + pair * PAIR_PITCH + ROW_HEIGHT
-    x1, x2 = COLUMN_X[0] + 0.34, COLUMN_X[1] + UNIT_WIDTH["b"] - 0.34
+    x1, x2 = COLUMN_X[0] + 0.34, COLUMN_X[1] + UNIT_WIDTH - 0.34
     block.rect("GatPoly", x1, low + 0.07, x2, low + 0.93)
     block.cuts("Cont", x1 + 0.02, low + 0.18, x2 - 0.02, low + 0.82, enclosure=(0.05, 0.05))
-    right = COLUMN_X[1] + UNIT_WIDTH["b"]
+    right = COLUMN_X[1] + UNIT_WIDTH
     block.cuts("Via1", right - 2.0, low + 0.18, right + 0.4, low + 0.82, enclosure=(0.05, 0.05))
     block.rect("Metal2", right - 2.0, low + 0.18, IREF_SPINE[1], low + 0.82)
 bars_y = (ARRAY_Y + ROW_HEIGHT + 0.18, ARRAY_Y + PAIR_PITCH + ROW_HEIGHT + 0.82)
@@ -561,12 +564,13 @@ block.rect("Metal1", RIGHT_EDGE - 0.9, LOGIC_TAP_Y + 0.1, RIGHT_EDGE - 0.3, PRE_
 VDD_X = (CENTRE + 11.2, CENTRE + 11.8)
 block.rect("Metal1", CENTRE + 10.0, LATCH_TAP_Y + 0.15, VDD_X[1], LATCH_TAP_Y + 0.85)
 stack(VDD_X[0], LATCH_TAP_Y + 0.15, VDD_X[1], LATCH_TAP_Y + 0.85)
-stack(VDD_X[0], ARRAY_Y - 1.35, VDD_X[1], ARRAY_Y - 0.65)
+stack(ARRAY_RIGHT - 1.5, ARRAY_Y - 1.35, ARRAY_RIGHT - 0.8, ARRAY_Y - 0.65)
 block.rect("Metal3", VDD_X[0], LATCH_TAP_Y + 0.15, VDD_X[1], ARRAY_Y - 0.65)
+block.rect("Metal3", ARRAY_RIGHT - 1.5, ARRAY_Y - 1.35, VDD_X[1], ARRAY_Y - 0.65)
 
 # ports
-block.label("Metal2", "iref", IREF_SPINE[0], ARRAY_Y + 6.0, IREF_SPINE[1], ARRAY_Y + 7.0)
-block.label("Metal2", "irep", IREP_SPINE[0], ARRAY_Y + 6.0, IREP_SPINE[1], ARRAY_Y + 7.0)
+block.label("Metal2", "iref", IREF_SPINE[0], ARRAY_Y + PAIR_PITCH - 1.0, IREF_SPINE[1], ARRAY_Y + PAIR_PITCH)
+block.label("Metal2", "irep", IREP_SPINE[0], ARRAY_Y + PAIR_PITCH - 1.0, IREP_SPINE[1], ARRAY_Y + PAIR_PITCH)
 block.label("Metal2", "cal_en", 60.0, CAL_EN_LINE[0], 61.0, CAL_EN_LINE[1])
 block.label("Metal2", "strobe", strobe_a.left, A_INPUT_Y[1], strobe_a.right, A_INPUT_Y[1] + 0.4)
 block.label("Metal2", "cmp", out_x - 0.13, 36.4, out_x + 0.13, 37.0)
