@@ -159,8 +159,8 @@ entry says otherwise.
      - high
      - The copy sources its current into the sense node, where the replica
        sinks its own, and only the difference flows in a 1 kohm resistor to a
-       level of 0.75 vdd. The copy has 160 fingers against the diode's 156 for
-       its smaller VSD.
+       level of 0.75 vdd. The copy has 402 um of width against the diode's 390
+       for its smaller VSD.
      - comparator configuration (``comparator_offset`` row within 2 percent
        at tt, ss_cold and ff_hot, on the extraction), function
        ``i_error_pct`` at every corner, calibration mismatch row
