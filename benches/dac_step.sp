@@ -5,10 +5,10 @@ vsup vdd 0 {vdd}
 vref vdd_ref 0 {vdd}
 
 * reference diode as the comparator's, fed by the ideal sink
-xd1 iref iref vdd_ref vdd_ref sg13_lv_pmos w=97.5u l=1u ng=10
-xd2 iref iref vdd_ref vdd_ref sg13_lv_pmos w=97.5u l=1u ng=10
-xd3 iref iref vdd_ref vdd_ref sg13_lv_pmos w=97.5u l=1u ng=10
-xd4 iref iref vdd_ref vdd_ref sg13_lv_pmos w=97.5u l=1u ng=10
+xd1 iref iref vdd_ref vdd_ref sg13_lv_pmos w=105.5u l=1u ng=10
+xd2 iref iref vdd_ref vdd_ref sg13_lv_pmos w=105.5u l=1u ng=10
+xd3 iref iref vdd_ref vdd_ref sg13_lv_pmos w=105.5u l=1u ng=10
+xd4 iref iref vdd_ref vdd_ref sg13_lv_pmos w=105.5u l=1u ng=10
 isink iref 0 500u
 
 * code bits, active low, half cell off

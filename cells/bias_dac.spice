@@ -1,7 +1,7 @@
 * 6-bit pmos current dac into a diode replica of m1
 .subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss
 
-* cells mirror the comparator's reference diode, 390 um x 1 um in fingers of 9.75 um
+* cells mirror the comparator's reference diode, 422 um x 1 um in fingers of 10.55 um
 * one 4 um finger is the lsb, 1.0 % of iref, so that every corner's need with 4 sigma of
 * mismatch (11 %) lies 8 codes or more inside either rail
 

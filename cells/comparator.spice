@@ -13,18 +13,18 @@ xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .subckt comparator irep iref cal_en strobe cmp vdd vss
 
 * reference diode on the iref pin, kept on so that the dac follows iref
-* 390 um x 1 um in four units of ten fingers, gm/id near 11
-xd1 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10 ; few wide fingers keep the extracted netlist small
-xd2 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
-xd3 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
-xd4 iref iref vdd vdd sg13_lv_pmos w=97.5u l=1u ng=10
+* 422 um x 1 um in four units of ten fingers, gm/id near 11
+xd1 iref iref vdd vdd sg13_lv_pmos w=105.5u l=1u ng=10 ; ten fingers a unit keep the extraction small, 8 % over the 2.5 um fingers' width holds the dac codes
+xd2 iref iref vdd vdd sg13_lv_pmos w=105.5u l=1u ng=10
+xd3 iref iref vdd vdd sg13_lv_pmos w=105.5u l=1u ng=10
+xd4 iref iref vdd vdd sg13_lv_pmos w=105.5u l=1u ng=10
 
 * copy of iref into the sense node
-* 402 um against the diode's 390 make up what its 0.3 V vsd loses to the diode's vsg
-xy1 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10 ; 10.05 um fingers put the extracted trip point at tt near zero
-xy2 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
-xy3 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
-xy4 irep iref vdd vdd sg13_lv_pmos w=100.5u l=1u ng=10
+* 435 um against the diode's 422 make up what its 0.3 V vsd loses to the diode's vsg
+xy1 irep iref vdd vdd sg13_lv_pmos w=108.7u l=1u ng=10 ; 10.87 um fingers put the extracted trip point at tt near zero
+xy2 irep iref vdd vdd sg13_lv_pmos w=108.7u l=1u ng=10
+xy3 irep iref vdd vdd sg13_lv_pmos w=108.7u l=1u ng=10
+xy4 irep iref vdd vdd sg13_lv_pmos w=108.7u l=1u ng=10
 
 * sense resistor and level
 * the copy sources and the replica sinks, so only their difference flows in rs

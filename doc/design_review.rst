@@ -159,7 +159,7 @@ entry says otherwise.
      - high
      - The copy sources its current into the sense node, where the replica
        sinks its own, and only the difference flows in a 1 kohm resistor to a
-       level of 0.75 vdd. The copy has 402 um of width against the diode's 390
+       level of 0.75 vdd. The copy has 435 um of width against the diode's 422
        for its smaller VSD.
      - comparator configuration (``comparator_offset`` row within 2 percent
        at tt, ss_cold and ff_hot, on the extraction), function

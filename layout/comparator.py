@@ -72,7 +72,7 @@ def stack(x1, y1, x2, y2):
 # diode (a) and copy (b), common centroid
 UNIT_FINGERS = 10
 UNIT_WIDTH = 0.3 + UNIT_FINGERS * 1.38
-FINGER_WIDTH = {"a": 9.75, "b": 10.05}
+FINGER_WIDTH = {"a": 10.55, "b": 10.87}
 ROWS = [("a", "b"), ("b", "a"), ("b", "a"), ("a", "b")]
 DUMMY_WIDTH = 0.3 + 2 * 1.38
 UNIT_GAP = 0.8

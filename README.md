@@ -160,7 +160,7 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.98 vdd | schematic |
 | bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate, one 4 um by 1 um finger an LSB: base cell (78 fingers), binary cells (1 to 32 fingers), half-LSB cell (2 um), diode replica of M1 with rsil (1.25 ohm) in its source, CD, RB | extracted layout (layout/bias_dac.py) |
 | replica | cells/replica.spice | four M1 fingers, rsil (1.25 ohm) in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
-| comparator | cells/comparator.spice | PMOS reference diode on iref (390 um in 40 fingers) and its copy into irep (402 um in 40 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
+| comparator | cells/comparator.spice | PMOS reference diode on iref (422 um in 40 fingers) and its copy into irep (435 um in 40 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
 | haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them, the vdd decoupling | schematic |
 | cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, done on the 34th clock edge after reset release | d_cosim in the transient benches; standard cells by flow/run.sh |
 | amplifier model | model/haltrim_lna.va | Verilog-A two-port whose S11, S21 and NF come from a per-code table of the transistors at the same corner | OpenVAF, in the model bench |
