@@ -54,3 +54,7 @@ that least S21 at 10 dB or more, and the current change is printed.
 The base cell and the LSB were sized again afterwards for the trim's range
 under mismatch, as the design note "Trim range of bias_dac under mismatch"
 describes.
+
+The diode and the copy were later redrawn in ten wide fingers a unit, with the
+diode 8 percent wider to keep the DAC's codes, as the design note "Comparator
+mirror in wide fingers" describes.

@@ -144,3 +144,13 @@ CI run of commit b2074a2 the sparam bench's codes are 27 (tt), 37 (ss_cold),
 With 4 sigma of about 10.7 codes at ff_hot, the nearest rail is then about
 8 codes away at ff_hot and ff_wcs, against the 3 required. The trim-range
 samples of the same run stay 18 codes or more from either rail.
+
+## After the wide-finger diode
+
+The reference diode was redrawn in fingers of 10.55 um, 8 percent wider in all
+than the 156 fingers of 2.5 um, because a wide finger needs more VSG for the
+same current and the first redraw at the old width took every code 6 to 7
+lower. With the wider diode the op-based trim search without mismatch ends at
+codes 40 (ss_cold), 20 (ff_cold) and 20 (ff_hot), against 37, 20 and 19
+before, so the 4 sigma range keeps its distance from the lower rail and comes
+3 codes nearer the upper one (design note "Comparator mirror in wide fingers").
