@@ -1,5 +1,4 @@
 * comparator trip point against the iref pin's current, bisection on the replica current
-.options klu ; about an eighth faster than sparse on these transients, and no .noise here
 .include include/iref_sink.inc
 
 .param ratio=1

@@ -1,5 +1,4 @@
 * haltrim-lna power-up calibration with the logic, then concurrent tones
-.options klu ; about an eighth faster than sparse on these transients, and no .noise here
 .include include/cells.inc
 .include include/cal_fsm_xspice.inc
 .include include/iref_sink.inc

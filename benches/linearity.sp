@@ -1,5 +1,4 @@
 * haltrim-lna two-tone intercept near 2.44 ghz after the trim search
-.options klu ; about an eighth faster than sparse on these transients, and no .noise here
 .include include/static_dut.inc
 
 .param vdd=1.2
