@@ -307,9 +307,8 @@ entry says otherwise.
      - The stability sweep runs on a log grid, the longest benches start
        first, and CI runs at most 8 simulations at once. Later the
        comparator's mirror was redrawn in ten wide fingers a unit, which took
-       its extraction from 428 to 192 devices, the transient benches solve
-       with KLU, and CI runs the short configurations before lna, each group
-       on all cores.
+       its extraction from 428 to 192 devices, and CI runs the short
+       configurations before lna, each group on all cores.
      - CI's wall time, printed at its end
    * - DR16
      - The range was sized on the sensing replica and the comparator only.
