@@ -58,33 +58,57 @@ crossing does not name are those of the nearest locked corner.
      - ss_cold_1v2
      - ss_cold_1v32
      - ff_cold_1v2
+   * - least Rollett K from 0.1 to 12 GHz over every DAC state, gate loop's wiring at twice its estimate
+     - at least 1
+     - not run
+     - not run
+     - not run
+     - 1.32 , met
+     - 1.29 , met
+     - 1.39 , met
+   * - least Edwards-Sinsky mu from 0.1 to 20 GHz over every DAC state (above 1)
+     - at least 1
+     - not run
+     - not run
+     - not run
+     - 1.00 , met
+     - 1.00 , met
+     - 1.00 , met
+   * - least conductance at M2's source where its susceptance crosses zero, every DAC state
+     - at least 0 mS
+     - not run
+     - not run
+     - not run
+     - 54.90 mS, met
+     - 55.15 mS, met
+     - 53.28 mS, met
    * - S21 at 2.44 GHz after calibration
      - at least 10 dB
-     - 13.76 dB, met
-     - 12.11 dB, met
-     - 14.49 dB, met
+     - 13.77 dB, met
+     - 12.14 dB, met
+     - 14.51 dB, met
      - not run
      - not run
      - not run
    * - S21 at 5.2 GHz after calibration
      - at least 10 dB
-     - 10.24 dB, met
-     - 11.63 dB, met
-     - 10.77 dB, met
+     - 10.25 dB, met
+     - 11.66 dB, met
+     - 10.79 dB, met
      - not run
      - not run
      - not run
    * - S11 at 2.44 GHz
      - at most -10 dB
-     - -12.88 dB, met
-     - -14.12 dB, met
-     - -14.17 dB, met
+     - -12.90 dB, met
+     - -14.08 dB, met
+     - -14.20 dB, met
      - not run
      - not run
      - not run
    * - S11 at 5.2 GHz
      - at most -10 dB
-     - -10.78 dB, met
+     - -10.79 dB, met
      - -11.87 dB, met
      - -11.38 dB, met
      - not run
@@ -109,8 +133,8 @@ crossing does not name are those of the nearest locked corner.
    * - least S21 over 5.15 to 5.35 GHz after calibration
      - at least 10 dB
      - 10.13 dB, met
-     - 11.03 dB, met
-     - 10.68 dB, met
+     - 11.06 dB, met
+     - 10.70 dB, met
      - not run
      - not run
      - not run
@@ -118,31 +142,31 @@ crossing does not name are those of the nearest locked corner.
      - printed
      - -4.55 dB, printed
      - -3.81 dB, printed
-     - -4.76 dB, printed
+     - -4.77 dB, printed
      - not run
      - not run
      - not run
    * - S22 at 5.2 GHz
      - printed
-     - -22.16 dB, printed
-     - -9.31 dB, printed
-     - -26.74 dB, printed
+     - -22.21 dB, printed
+     - -9.30 dB, printed
+     - -26.84 dB, printed
      - not run
      - not run
      - not run
    * - least S21 at both bands after calibration, code frozen, at 1.08 and 1.32 V and -40 and 85 C
      - at least 10 dB
-     - 10.26 dB, met
-     - 10.87 dB, met
-     - 10.79 dB, met
+     - 10.27 dB, met
+     - 10.89 dB, met
+     - 10.81 dB, met
      - not run
      - not run
      - not run
    * - largest change of M1's current from its calibrated value over the same four combinations
      - printed
-     - 11.62 %, printed
-     - 11.96 %, printed
-     - 9.24 %, printed
+     - 11.64 %, printed
+     - 11.35 %, printed
+     - 9.25 %, printed
      - not run
      - not run
      - not run
@@ -164,41 +188,17 @@ crossing does not name are those of the nearest locked corner.
      - not run
    * - trip point of the replica current against the iref pin's current
      - from -2 to 2 %
-     - -1.14 %, met
-     - 0.72 %, met
-     - -0.33 %, met
+     - -0.80 %, met
+     - 1.07 %, met
+     - 0.00 %, met
      - not run
      - not run
      - not run
-   * - least Rollett K from 0.1 to 12 GHz over every DAC state, gate loop's wiring at twice its estimate
-     - at least 1
-     - not run
-     - not run
-     - not run
-     - 1.30 , met
-     - 1.27 , met
-     - 1.40 , met
-   * - least Edwards-Sinsky mu from 0.1 to 20 GHz over every DAC state (above 1)
-     - at least 1
-     - not run
-     - not run
-     - not run
-     - 1.00 , met
-     - 1.00 , met
-     - 1.00 , met
-   * - least conductance at M2's source where its susceptance crosses zero, every DAC state
-     - at least 0 mS
-     - not run
-     - not run
-     - not run
-     - 55.29 mS, met
-     - 55.53 mS, met
-     - 53.10 mS, met
 
 Every row is met at every crossing.
 
 The figures of ``dac_step``, ``replica_ratio`` come from the drawn block alone, from its capacitance-only extraction.
-The figures of ``s21_2g44``, ``s21_5g2``, ``s11_2g44``, ``s11_5g2``, ``nf_2g44``, ``nf_5g2``, ``s21_band_5g``, ``s22_2g44``, ``s22_5g2``, ``drift_s21``, ``drift_current``, ``comparator_offset``, ``k_min_cold``, ``mu_min_cold``, ``cascode_loop_cold`` come from the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, estimated wire loads and the lumped coil model) with the drawn blocks from their configured extractions.
+The figures of ``k_min_cold``, ``mu_min_cold``, ``cascode_loop_cold``, ``s21_2g44``, ``s21_5g2``, ``s11_2g44``, ``s11_5g2``, ``nf_2g44``, ``nf_5g2``, ``s21_band_5g``, ``s22_2g44``, ``s22_5g2``, ``drift_s21``, ``drift_current``, ``comparator_offset`` come from the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, estimated wire loads and the lumped coil model) with the drawn blocks from their configured extractions.
 
-Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit b2074a2.
+Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit cfa984f.
 This file is written by tools/crossings_table.py from that run's values and is not edited by hand.

@@ -193,7 +193,7 @@ def plot_calibration(spec):
         axes.axvline(RELEASE * 1e6, color="k", linewidth=0.8, linestyle=":")
         axes.grid(True, alpha=0.4)
     current_axes.set_ylabel("M1 current (mA)")
-    current_axes.set_title("calibration, reset released at 1.5 us, 100 ns clock")
+    current_axes.set_title(f"calibration, reset released at {RELEASE * 1e6:g} us, 100 ns clock")
     current_axes.legend(fontsize=8, ncol=4, loc="lower right")
     code_axes.set_ylabel("code")
     code_axes.set_ylim(0, CODES)

@@ -50,39 +50,40 @@ several down bonds, 0.1 nH each. The ports are referred to the RF pads, with
 The datasheet (doc/datasheet.md) gives every figure at every corner, the
 calibration sequence, stability over every code, the drift, crossings, model,
 logic block and layouts. The worst figures over the five corners, from one
-`bash .ci/run` on a clean clone of commit b2074a2 (transistors: the schematic
+`bash .ci/run` on a clean clone of commit cfa984f (transistors: the schematic
 core in its application circuit, with bias_dac, replica and comparator from
 their extractions), are:
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 10.99 dB | ss_hot |
-| S21 at 5.2 GHz | at least 10 dB | 10.61 dB | ss_hot |
+| S21 at 2.44 GHz | at least 10 dB | 11.00 dB | ss_hot |
+| S21 at 5.2 GHz | at least 10 dB | 10.62 dB | ss_hot |
 | NF at 2.44 and 5.2 GHz | at most 5.0 dB (stretch 4.0 dB at 5.2 GHz) | 4.10 and 3.42 dB | ss_hot |
 | S11 at 2.44 and 5.2 GHz | at most -10 dB | -13.2 and -11.0 dB | ss_cold, ss_hot |
-| least K, 0.1 to 12 GHz, all 128 DAC states, gate loop's wiring at twice its estimate | above 1 | 1.33 | ss_cold |
-| M1 current error after calibration | at most 8 % | 1.58 % | ff_hot |
-| the same, 10 mismatch samples at tt | at most 8 % | 2.87 % | sample 4 |
+| least K, 0.1 to 12 GHz, all 128 DAC states, gate loop's wiring at twice its estimate | above 1 | 1.35 | ff_cold |
+| M1 current error after calibration | at most 8 % | 1.54 % | ff_hot |
+| the same, 10 mismatch samples at tt | at most 8 % | 2.66 % | sample 2 |
 | cycles from reset release to a settled current | at most 40 | 34 | every corner |
-| power after calibration | at most 16 mW at tt | 11.02 mW | tt |
-| calibrated gain, two concurrent tones, lesser band | at least 10 dB | 10.47 dB | ss_hot |
+| power after calibration | at most 16 mW at tt | 11.10 mW | tt |
+| calibrated gain, two concurrent tones, lesser band | at least 10 dB | 10.48 dB | ss_hot |
 | IIP3 at 2.44 GHz | at least -10 dBm (stretch, tt) | -5.5 dBm | tt |
-| model against transistors, S21 at both bands | within 1 dB | 0.06 dB | ff_hot |
+| model against transistors, S21 at both bands | within 1 dB | 0.10 dB | ff_hot |
 | logic testbench failures and unknown outputs | none | 0 and 0 | |
 | setup and hold slack of cal_fsm, slow and fast corners, 5 % derate | at least 0 | 4.299 and 0.114 ns | slow setup, fast hold |
 | route and rule violations of cal_fsm | none | 0 | |
 
 Rows of the project's own hold as well: the least S21 over 5.15 to 5.35 GHz
-(10.03 dB at ss_hot, at least 10), the trim range on ten mismatch samples at
-ss_cold, ff_cold and ff_hot (18 codes or more from either rail, 3.23 percent
-worst current error), K cold at 1.2 and 1.32 V (1.27 at least) and the drift
-after calibration (10.61 dB at least). The model's 1000-draw yield run is
+(10.04 dB at ss_hot, at least 10), the trim range on ten mismatch samples at
+ss_cold, ff_cold and ff_hot (18 codes or more from either rail, 3.38 percent
+worst current error), K cold at 1.2 and 1.32 V (1.29 at least) and the drift
+after calibration (10.63 dB at least). The model's 1000-draw yield run is
 recorded in doc/model_yield.rst and the linearity over the corners in
 doc/linearity.rst. Not reached are the architecture's aims of 11 dB of S21 at
-both centres (best 10.99 and 10.24 dB), 10 dB over the whole lower band
-(9.12 dB at ss_hot), a lower band centred on 2.44 GHz with a spread of 4 dB
-over the corners (5.95 dB), and CI's aim of 30 minutes (34 minutes on
-8 cores). The datasheet gives the reasons, and signoff/pending lists them.
+both centres (best 10.997 and 10.25 dB), 10 dB over the whole lower band
+(9.13 dB at ss_hot) and a lower band centred on 2.44 GHz with a spread of 4 dB
+over the corners (5.97 dB). The datasheet gives the reasons, and
+signoff/pending lists them. The same CI run took 27 minutes on 8 cores,
+inside CI's aim of 30.
 
 ## Sign-off
 

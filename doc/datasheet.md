@@ -96,20 +96,20 @@ whole-circuit run.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 15.55 | 12.95 | 10.99 | 16.94 | 15.09 |
-| S21 at 5.2 GHz (dB) | at least 10 | 12.29 | 12.42 | 10.61 | 13.01 | 11.32 |
+| S21 at 2.44 GHz (dB) | at least 10 | 15.55 | 12.95 | 11.00 | 16.96 | 15.12 |
+| S21 at 5.2 GHz (dB) | at least 10 | 12.29 | 12.42 | 10.62 | 13.03 | 11.35 |
 | S11 at 2.44 GHz (dB) | at most -10 | -25.8 | -13.2 | -14.8 | -14.9 | -13.5 |
 | S11 at 5.2 GHz (dB) | at most -10 | -12.4 | -11.5 | -11.0 | -12.4 | -11.5 |
 | S22 at 2.44 GHz (dB) | none | -6.8 | -4.0 | -3.9 | -4.8 | -4.8 |
 | S22 at 5.2 GHz (dB) | none | -13.9 | -9.0 | -9.5 | -22.5 | -24.4 |
 | NF at 2.44 GHz (dB) | at most 5.0 | 2.93 | 2.90 | 4.10 | 2.06 | 3.03 |
 | NF at 5.2 GHz (dB) | at most 5.0 (stretch 4.0) | 2.69 | 2.20 | 3.42 | 2.15 | 3.29 |
-| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.42 | 12.80 | 10.85 | 16.91 | 15.07 |
-| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.14 | 12.27 | 10.47 | 12.93 | 11.26 |
+| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.44 | 12.80 | 10.86 | 16.93 | 15.06 |
+| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.17 | 12.27 | 10.48 | 12.95 | 11.26 |
 | Notch rejection, tone at 3.52 GHz (dB) | none | 26.3 | 19.8 | 19.9 | 32.2 | 32.4 |
-| Least S21, 2.400 to 2.4835 GHz (dB) | none (aim 10) | 14.43 | 11.04 | 9.12 | 16.27 | 14.41 |
-| Least S21, 5.15 to 5.35 GHz (dB) | at least 10 (own row) | 11.91 | 11.82 | 10.03 | 12.91 | 11.22 |
-| Supply power after calibration (mW) | at most 16 at tt | 11.02 | 9.74 | 9.89 | 12.21 | 12.46 |
+| Least S21, 2.400 to 2.4835 GHz (dB) | none (aim 10) | 14.43 | 11.04 | 9.13 | 16.29 | 14.44 |
+| Least S21, 5.15 to 5.35 GHz (dB) | at least 10 (own row) | 11.91 | 11.82 | 10.04 | 12.93 | 11.25 |
+| Supply power after calibration (mW) | at most 16 at tt | 11.10 | 9.75 | 9.94 | 12.29 | 12.45 |
 
 The NF is an estimate from .noise at the calibrated operating point, referred
 to T0 = 290 K. ngspice has no periodic noise analysis, and the clocked parts are
@@ -120,9 +120,9 @@ off after calibration. The noise figure at 5.2 GHz meets the stretch aim of
 
 ![Noise figure at the five corners](plot_nf.png)
 
-S21 at 2.44 GHz spreads 5.95 dB over the five corners and the three
-crossings (10.99 dB at ss_hot to 16.94 dB at ff_cold), and S21 at 5.2 GHz
-2.76 dB (10.24 dB at ss with bcs passives to 13.01 dB at ff_cold), as CI prints
+S21 at 2.44 GHz spreads 5.97 dB over the five corners and the three
+crossings (11.00 dB at ss_hot to 16.96 dB at ff_cold), and S21 at 5.2 GHz
+2.78 dB (10.25 dB at ss with bcs passives to 13.03 dB at ff_cold), as CI prints
 them. The lower band peaks near 2.38 GHz at tt, so S21 at 2.44 GHz still falls
 at the slow corners with the wcs capacitors.
 
@@ -156,11 +156,11 @@ switches the replica and comparator off, and raises done. done rises on the
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Clock cycles from reset release to a settled current | at most 40 | 34 | 34 | 34 | 34 | 34 |
-| Final code | 3 or more from either rail | 26 | 37 | 36 | 20 | 19 |
-| M1 current error after calibration (%) | at most 8 | 0.04 | 1.20 | 0.05 | 0.54 | 1.58 |
-| M1 current error at the reset code (%) | printed | 6.0 | 35.3 | 29.3 | 5.4 | 7.3 |
-| VG1's remaining settling error at the worst bit's decision (half LSBs) | printed | 0.42 | 1.98 | 0.85 | 0.14 | 0.05 |
-| Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.33 | -1.87 | -1.07 | 0.27 | 0.76 |
+| Final code | 3 or more from either rail | 28 | 39 | 39 | 20 | 19 |
+| M1 current error after calibration (%) | at most 8 | 0.87 | 1.13 | 0.61 | 1.19 | 1.54 |
+| M1 current error at the reset code (%) | printed | 6.8 | 36.0 | 30.1 | 6.1 | 7.3 |
+| VG1's remaining settling error at the worst bit's decision (half LSBs) | printed | 0.42 | 1.99 | 0.85 | 0.14 | 0.05 |
+| Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.01 | -1.60 | -0.73 | 0.56 | 1.10 |
 | Least iref pin voltage over the whole run, ramp included (V) | at least -0.1 | 0 | 0 | 0 | 0 | 0 |
 
 Ten fixed-seed mismatch samples of the whole circuit at tt, with cal_fsm in
@@ -168,23 +168,23 @@ d_cosim, all settle in 34 cycles:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Final code | 25 | 27 | 24 | 22 | 25 | 24 | 26 | 25 | 23 | 24 |
-| Error after calibration (%) | 1.24 | 1.75 | 1.10 | 2.87 | 0.41 | 1.26 | 0.34 | 1.20 | 1.18 | 0.42 |
-| Error at the reset code (%) | 6.27 | 5.52 | 3.80 | 5.52 | 5.67 | 5.83 | 6.29 | 4.19 | 4.72 | 4.97 |
+| Final code | 26 | 29 | 26 | 24 | 26 | 25 | 28 | 26 | 24 | 25 |
+| Error after calibration (%) | 1.35 | 2.66 | 1.95 | 1.73 | 0.56 | 1.41 | 0.53 | 1.09 | 1.16 | 0.65 |
+| Error at the reset code (%) | 7.15 | 6.28 | 4.62 | 6.10 | 6.60 | 6.76 | 7.05 | 5.08 | 5.49 | 5.98 |
 
-The worst error after calibration is 2.87 percent against a limit of 8.
+The worst error after calibration is 2.66 percent against a limit of 8.
 
-The DAC's LSB is one finger of 4 um by 1 um, 0.94 to 1.00 percent of iref, over
-a base of 78 fingers, so the full code gives 1.35 to 1.42 of iref. The
+The DAC's LSB is one finger of 4 um by 1 um, 0.92 to 1.00 percent of iref, over
+a base of 78 fingers, so the full code gives 1.33 to 1.42 of iref. The
 trim-range bench runs the op-based trim search on ten mismatch samples at
-ss_cold, ff_cold and ff_hot. Its codes lie 18 to 28 codes inside the nearer
-rail (at least 3, own row), and its current errors are 3.23 percent at most
+ss_cold, ff_cold and ff_hot. Its codes lie 18 codes or more inside the nearer
+rail (at least 3, own row), and its current errors are 3.38 percent at most
 (at most 8, own row).
 
 VG1 settles through RB into Cgs1 and, through Lg and L1, the 7.6 pF input DC
 block. At ss_cold about one LSB of VG1 is still to settle when bit 4 is
 decided, so the search there can end one code away from an ideal one. The
-current error at ss_cold (1.20 percent) includes it.
+current error at ss_cold (1.13 percent) includes it.
 
 ![Calibration at tt, ss_cold and ff_hot](plot_calibration.png)
 
@@ -199,14 +199,14 @@ feed's resonance with the decoupling near 0.44 GHz lies inside the K band.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least Rollett K, 0.1 to 12 GHz | above 1 | 1.75 | 1.33 | 2.27 | 1.36 | 2.31 |
-| Least K, 0.1 to 20 GHz | none | 1.75 | 1.33 | 2.27 | 1.36 | 2.31 |
+| Least Rollett K, 0.1 to 12 GHz | above 1 | 1.77 | 1.36 | 2.31 | 1.35 | 2.31 |
+| Least K, 0.1 to 20 GHz | none | 1.77 | 1.36 | 2.31 | 1.35 | 2.31 |
 | Least mu, 0.1 to 20 GHz | above 1 (own row) | 1.00001 | 1.00002 | 1.00002 | 1.00001 | 1.00001 |
-| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 48.1 | 55.1 | 43.8 | 53.3 | 40.8 |
+| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 46.0 | 54.7 | 43.3 | 53.4 | 40.8 |
 
 Cold parts at the typical and the upper supply run as corners of the crossings
-configuration: the least K is 1.30 at ss, -40 C, 1.2 V, 1.27 at ss, -40 C,
-1.32 V and 1.40 at ff, -40 C, 1.2 V (ff, -40 C, 1.32 V is ff_cold above).
+configuration: the least K is 1.32 at ss, -40 C, 1.2 V, 1.29 at ss, -40 C,
+1.32 V and 1.39 at ff, -40 C, 1.2 V (ff, -40 C, 1.32 V is ff_cold above).
 
 The least K falls at code 63, near 9.4 to 10 GHz, at every corner. The least
 mu lies at 0.1 GHz, where the output port is almost fully reflected, and does
@@ -223,7 +223,7 @@ across it, at the same operating point.
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 2.44 GHz (dB) | 0.06 | 0.06 | 0.05 | 0.04 | 0.03 |
-| 5.2 GHz (dB) | 0.18 | 0.20 | 0.17 | 0.19 | 0.16 |
+| 5.2 GHz (dB) | 0.18 | 0.20 | 0.17 | 0.20 | 0.16 |
 
 L3 is 0.085 nH with 8.5 ohm of rppd in its branch. With the 50 pH of gate-loop
 wiring counted, the branch holds K at every code with the wiring at twice its
@@ -236,8 +236,8 @@ the code, and moves to 1.08 and 1.32 V at -40 and 85 C.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least S21 at either band (dB) | at least 10 (own row) | 10.88 | 10.63 | 10.62 | 10.63 | 10.61 |
-| Largest change of M1's current (%) | printed | 7.1 | 14.4 | 11.6 | 9.2 | 12.0 |
+| Least S21 at either band (dB) | at least 10 (own row) | 10.88 | 10.63 | 10.63 | 10.63 | 10.63 |
+| Largest change of M1's current (%) | printed | 6.9 | 14.1 | 11.6 | 9.2 | 11.3 |
 
 A system that must hold the gain over a supply or temperature change should
 calibrate again, because the DAC cells' VSD and M1's VDS follow the supply.
@@ -248,10 +248,10 @@ Three crossings of the process, supply, temperature and passive ranges that
 the five corners leave out run as corners of their own with the short
 benches: ss at 1.08 V and 85 C with bcs passives, ff at 1.32 V and 85 C with
 wcs passives, and ff at 1.08 V and 85 C. Every row is met there. The least S21
-is 10.24 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
+is 10.25 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
 10.13 dB there, the greatest S11 -10.8 dB and the greatest NF 3.96 dB. The
 replica's ratio stays within 1.14 percent and the comparator's trip point
-within 1.14 percent. doc/crossings.rst holds the table, written by
+within 1.07 percent. doc/crossings.rst holds the table, written by
 tools/crossings_table.py from the crossings run of the same CI run. The cold
 corners at 1.2 and 1.32 V run the stability rows alone.
 
@@ -270,11 +270,11 @@ with the transistors' S21 at the code of their own trim search.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Transistors' code / model's code | none | 27 / 26 | 37 / 38 | 36 / 36 | 20 / 19 | 19 / 17 |
-| Model S21 at 2.44 GHz (dB) | none | 15.53 | 12.96 | 10.99 | 16.91 | 15.03 |
-| Model S21 at 5.2 GHz (dB) | none | 12.28 | 12.45 | 10.62 | 13.00 | 11.28 |
-| S21 difference at 2.44 GHz (dB) | at most 1 | 0.024 | 0.013 | 0.000 | 0.034 | 0.064 |
-| S21 difference at 5.2 GHz (dB) | at most 1 | 0.024 | 0.014 | 0.000 | 0.031 | 0.060 |
+| Transistors' code / model's code | none | 28 / 27 | 39 / 40 | 39 / 38 | 20 / 19 | 20 / 17 |
+| Model S21 at 2.44 GHz (dB) | none | 15.53 | 12.96 | 10.99 | 16.93 | 15.03 |
+| Model S21 at 5.2 GHz (dB) | none | 12.28 | 12.45 | 10.62 | 13.02 | 11.28 |
+| S21 difference at 2.44 GHz (dB) | at most 1 | 0.024 | 0.012 | 0.007 | 0.034 | 0.096 |
+| S21 difference at 5.2 GHz (dB) | at most 1 | 0.024 | 0.014 | 0.010 | 0.030 | 0.089 |
 | Model NF at 2.44 / 5.2 GHz (dB) | none | 2.93 / 2.69 | 2.90 / 2.20 | 4.10 / 3.42 | 2.06 / 2.15 | 3.03 / 3.30 |
 
 Because the model and the transistors are read in the same state, they differ
@@ -352,9 +352,9 @@ ff_hot.
 
 | Block | Area (um2) | Wiring (fF) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| bias_dac | 8323 | 715 | largest step between adjacent codes (mean steps) | at most 1.5 | 1.007 | 1.016 | 1.005 |
+| bias_dac | 8323 | 715 | largest step between adjacent codes (mean steps) | at most 1.5 | 1.007 | 1.015 | 1.005 |
 | replica | 262 | 36 | replica current against a sixteenth of M1's (%) | at most 1.5 | 0.68 | 0.70 | 0.71 |
-| comparator | 10985 | 617 | trip point against the iref pin's current (%) | within 2 | -0.33 | -1.87 | 0.76 |
+| comparator | 15199 | 526 | trip point against the iref pin's current (%) | within 2 | -0.01 | -1.60 | 1.10 |
 
 ![bias_dac](layout_bias_dac.png)
 ![replica](layout_replica.png)
@@ -364,28 +364,24 @@ ff_hot.
 
 | Item | Figure | Aim | Reason |
 |---|---|---|---|
-| S21 at both centres over the corners and crossings, with the application circuit | 10.99 dB at 2.44 GHz (ss_hot), 10.24 dB at 5.2 GHz (ss with bcs passives) | 11 dB | three attempts recorded in doc/notes/gain-aims-with-feeds.md; the transistors' gain at the slow hot corners and the input match bound it |
-| Least S21 over 2.400 to 2.4835 GHz | 9.12 dB (ss_hot) | 10 dB; the specification sets 10 dB at the band centre | the lower band peaks near 2.38 GHz at tt and falls across the band at the wcs capacitors |
-| Spread of S21 at 2.44 GHz over the corners | 5.95 dB | 4 dB | centring the lower band on 2.44 GHz took S21 at 5.2 GHz at ss with bcs passives below 10 dB |
+| S21 at both centres over the corners and crossings, with the application circuit | 10.997 dB at 2.44 GHz (ss_hot), 10.25 dB at 5.2 GHz (ss with bcs passives) | 11 dB | three attempts recorded in doc/notes/gain-aims-with-feeds.md; the transistors' gain at the slow hot corners and the input match bound it |
+| Least S21 over 2.400 to 2.4835 GHz | 9.13 dB (ss_hot) | 10 dB; the specification sets 10 dB at the band centre | the lower band peaks near 2.38 GHz at tt and falls across the band at the wcs capacitors |
+| Spread of S21 at 2.44 GHz over the corners | 5.97 dB | 4 dB | centring the lower band on 2.44 GHz took S21 at 5.2 GHz at ss with bcs passives below 10 dB |
 | IIP3 at ff_cold | -10.7 dBm (core before the application circuit) | -10 dBm stretch, set at tt only | not run in CI; recorded by `make linearity-corners` at commit 31c8148 |
-| CI's wall time | 34 minutes on 8 cores | 30 minutes | see Verification |
 
 The RF core is not drawn. Its coils are the lumped Q = 10 model, since the kit
 has no inductor model for ngspice, and its wiring is estimated: 50 pH in M1's
 source, in M2's gate loop and at M2's drain. The comparator's trip point at
-ss_cold is 0.13 percentage points inside its bound, and S21 over 5.15 to
-5.35 GHz at ss_hot 0.03 dB above its own row.
+ss_cold is 0.40 percentage points inside its bound, and S21 over 5.15 to
+5.35 GHz at ss_hot 0.04 dB above its own row.
 
 ## Verification
 
 Every figure above, unless a table names another run, comes from one
-`bash .ci/run` on a clean clone of commit b2074a2 with the shared lock beside
-it and an empty HOME. It exited 0 after 2046 s (34 minutes) on the 8 cores of
-the development machine, and 442 tests passed. Each configuration ended
-SIGNOFF PASS. A second CI run, on a clean clone of commit 08145b8 (which
-changes comments, documents, the crossings-table script and the Ls fault
-patch's context), exited 0 after 2059 s with the same verdicts, the same
-spread of S21 and every fault caught, and 446 tests passed.
+`bash .ci/run` on a clean clone of commit cfa984f with the shared lock beside
+it and an empty HOME. It exited 0 after 1629 s (27 minutes) on the 8 cores of
+the development machine, and 446 tests passed. Each configuration ended
+SIGNOFF PASS.
 
 | Configuration | Contents | Verdict |
 |---|---|---|
@@ -400,8 +396,8 @@ Each was caught by the check it names:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | s21_5g2 row, 8.26 dB at ss_hot, all five corners below 10 dB |
-| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um | s21_2g44 row, 8.98 dB at ss_hot |
+| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | s21_5g2 row, 8.27 dB at ss_hot, all five corners below 10 dB |
+| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um | s21_2g44 row, 8.99 dB at ss_hot |
 | tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | model_s21_2g44 row, 2.49 dB at ff_cold, three corners above 1 dB |
 | tests/faults/fsm_sense.patch | the trial bit cleared when cmp is low instead of high | logic_failures row, 310 failures |
 | tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba | LVS of the replica |
@@ -411,22 +407,23 @@ folder's creation to its last output:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| function | 5 corners | 685 to 708 s |
-| linearity | tt | 599 s |
-| calibration | 10 mismatch samples | 311 to 344 s |
-| stability | 5 corners | 134 to 282 s |
-| comparator_offset | 5 corners | 112 to 126 s |
-| flow | once, 2 threads | 92 s |
-| model | 5 corners | 34 to 76 s |
-| drift | 5 corners | 28 to 42 s |
-| sparam | 5 corners | 11 to 21 s |
-| noise | 5 corners | 9 to 14 s |
-| trim_range | 30 mismatch samples | 9 to 22 s |
+| function | 5 corners | 646 to 703 s |
+| linearity | tt | 577 s |
+| calibration | 10 mismatch samples | 282 to 399 s |
+| stability | 5 corners | 109 to 182 s |
+| flow | once, 2 threads | 110 s |
+| comparator_offset | 5 corners | 61 to 69 s |
+| model | 5 corners | 34 to 69 s |
+| drift | 5 corners | 20 to 32 s |
+| sparam | 5 corners | 9 to 15 s |
+| noise | 5 corners | 9 to 13 s |
+| trim_range | 30 mismatch samples | 6 to 14 s |
 | logic | once | under 5 s |
 
-CI ran signoff/lna.toml on six cores and, beside it on two, the layout rules,
-the tests and the other four configurations one after another. Those were done
-after about 16 minutes, so two cores stood idle for the last 18 minutes of the
-lna run. The five function runs and the ten calibration samples, 11 to 12 and
-5 to 6 minutes each on the extracted blocks, take about two thirds of the lna
-configuration's CPU time, and set CI's 34 minutes against the aim of 30.
+CI ran the four short configurations, the layout rules and the tests side by
+side first (crossings on three cores, comparator on two, bias_dac, replica
+and the tests on one each), which ended 287 s after CI started. signoff/lna.toml
+then ran alone on all eight cores: its rows took 1156 s and its planted
+faults 185 s. The five function runs and the ten calibration samples are
+still about two thirds of the lna configuration's CPU time. The design note
+"CI's wall time" gives the steps that brought CI from 34 to 27 minutes.

@@ -1,4 +1,4 @@
-# CI's wall time: three attempts
+# CI's wall time
 
 CI aims at 30 minutes on 8 cores. The CI run of commit b2074a2 took 2046 s
 (34 minutes). The CI run of commit 31c8148 took 2403 s, and this revision
@@ -34,11 +34,34 @@ M1 drawn at 0.13 um, whose model runs cover every code between the trimmed
 and the ideal one at five corners. The other configurations were done after
 16 minutes, so two cores stood idle for the last 18.
 
-## What is left
+## Attempt 4: the comparator's extraction
 
-The five function runs and the ten calibration samples take about two thirds
-of the lna configuration's CPU time, and the fault phase cannot start before
-the rows end. By an estimate from the same run's times, seven cores for lna and one for the
-rest would leave the rest at about 28 minutes on its own core, so that split
-gains little and was not run. The row stays
-on the pending list with the figure of the CI run of commit b2074a2.
+A profile of the calibration transient showed three quarters of ngspice's time
+in the PSP model's evaluation, once a device and iteration, and the
+comparator's mirror was 316 of the circuit's devices, one a finger. The
+mirror was redrawn in ten wide fingers a unit (design note "Comparator mirror
+in wide fingers"), which took the extracted comparator from 428 to 192
+devices. A pair of full calibration transients at tt, both with KLU and run
+side by side, took 245 s against 345 s for the old netlist.
+
+KLU in the transient decks took about an eighth more off in pairs of runs, but
+the CI run of commit 6d504ed lost the function run at ss_cold to it (design
+note "KLU in the whole-circuit transients"), so every deck stays on Sparse.
+
+## Attempt 5: the order of the configurations
+
+The four short configurations, the layout rules and the tests now run first,
+side by side on all eight cores (crossings on three, comparator on two, the
+rest on one each), and signoff/lna.toml runs after them alone on all eight.
+In crossings the stability rows come first, and in lna the model bench's
+planted fault, because their runs are the longest of their phase.
+
+## Result
+
+The CI run of commit cfa984f took 1629 s (27 minutes) on 8 cores: 287 s to
+the end of the short group, 1156 s for lna's rows and 185 s for its planted
+faults. Under eight runs at once a function run took 646 to 703 s and a
+calibration sample 282 to 399 s, little less than at commit b2074a2, so most
+of the gain came from the order of the configurations, which keeps every core
+busy until lna's rows end. The five function runs and the ten calibration
+samples remain about two thirds of lna's CPU time.
