@@ -290,7 +290,9 @@ code. doc/model_yield.rst records the results.
 
 The run was made with the circuits, benches and model of commit c222551, the
 core with the application circuit and the re-sized DAC (the every-code tables
-come from transistors, the draws from the model).
+come from transistors, the draws from the model). The comparator's mirror was
+redrawn after that run, which moved the trim codes by 0 to 3 (design note
+"Comparator mirror in wide fingers"), and the run was not repeated.
 
 | Corner | Codes reached | Draws at a rail | Current error, sd and worst (%) | Least S21 (dB) | Yield against 10 dB |
 |---|---|---|---|---|---|
