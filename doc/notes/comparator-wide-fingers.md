@@ -7,20 +7,23 @@ about 40 percent of the devices of the whole circuit. In a profile of the
 calibration transient at tt (`perf record` on ngspice), three quarters of the
 time went into the PSP model's evaluation, which runs once a device and
 iteration whatever its width. A copy of that run's netlist with the mirror's
-fingers merged by hand took 26 s against 46 s for the first microsecond, so the
+fingers merged by hand took 26 s against 46 s for the first microsecond (both
+with KLU), so the
 finger count set the CPU time of every transient bench (function, calibration,
 linearity, comparator_offset).
 
 ## The redraw
 
-Each unit now has ten fingers, and the 4 + 4 common-centroid plan (ab, ba, ba,
-ab) and the end dummies stay as they were. The extracted comparator has 192
+Each unit now has ten fingers in the same 4 + 4 common-centroid plan (ab, ba,
+ba, ab), and each row still ends in a two-finger dummy tied to vdd, now at the
+new finger width. The extracted comparator has 192
 devices, and the cell grew from 10985 to 15199 um2, most of it empty space at
 the top right of the taller array.
 
 The first redraw kept the total widths (97.5 um a unit for the diode, 100 um
-for the copy). At tt a calibration deck ran 25 percent faster, but every DAC
-cell carried about 7 percent more current (6.1 percent at ss_cold, 6.8 at tt,
+for the copy). At tt the calibration bench ran about 25 percent faster on
+average (three runs against two, on a loaded machine), but every DAC cell
+carried about 7 percent more current (6.1 percent at ss_cold, 6.8 at tt,
 7.8 at ff_hot, from a small op deck). A 9.75 um finger of the kit's PMOS needs
 5 to 7 mV more VSG than a 2.5 um finger at the same current a micrometre, and
 the DAC's 4 um fingers mirror that VSG. The op-based trim search then ended 6
@@ -48,5 +51,5 @@ The trim codes and the DAC figures come from `signoff sim` runs of trim_range
 trip points before it are those of the CI run of commit b2074a2, and after it
 those of `signoff sim signoff/comparator.toml comparator_offset` at each
 corner.
-The CI run that first signed off the redraw gives the figures at every corner
-in the datasheet.
+The CI run of commit cfa984f, which signed off the redraw, gave the same trip
+points and gives the figures at every corner in the datasheet.

@@ -1,7 +1,7 @@
 # KLU in the whole-circuit transients
 
 ngspice's KLU solver ran the calibration transient about an eighth faster than
-Sparse in pairs of runs at tt, with figures equal to four or more digits, so
+Sparse in pairs of runs at tt, with figures equal to three or more digits, so
 the function, calibration, linearity and comparator_offset decks were set to
 `.options klu`. The clean-clone CI run of commit 6d504ed then lost the function
 run at ss_cold: ngspice stopped at 156 ns, inside the 0.2 us supply ramp, with
