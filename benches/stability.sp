@@ -63,5 +63,76 @@ while code < 64
   let code = code + 1
 end
 echo states_done = 128
+
+* the search's trials of bits 5 to 2 with rb bypassed, every code with its lower two bits clear
+alter vhf dc = 0
+alter ven dc = supply
+alter vbp dc = supply
+let code = 0
+while code < 64
+  let level = floor(code/32)*supply
+  alter vc5 dc = level
+  let level = (floor(code/16) - 2*floor(code/32))*supply
+  alter vc4 dc = level
+  let level = (floor(code/8) - 2*floor(code/16))*supply
+  alter vc3 dc = level
+  let level = (floor(code/4) - 2*floor(code/8))*supply
+  alter vc2 dc = level
+  alter vc1 dc = 0
+  alter vc0 dc = 0
+  if code < 10
+    set state = "c0{$&code}_h0_bypass"
+  else
+    set state = "c{$&code}_h0_bypass"
+  end
+  sp dec 40 0.1e9 23e9
+  wrdata stab_{$state}.dat s_1_1 s_2_1 s_1_2 s_2_2
+  destroy all
+  let code = code + 4
+end
+alter vbp dc = 0
+echo bypass_states_done = 16
+
+* package stress: 40 ph from the pad to the board and k = 0.5 between the ground bonds,
+* gate wiring back at its estimate, on every eighth code and the top one
+alter lpad = 40p
+alter kbond k = 0.5
+alter l.xtop.xcore.lw_gate = 50p
+let code = 0
+while code < 65
+  if code > 63
+    let code = 63
+  end
+  let half = 0
+  while half < 2
+    let level = floor(code/32)*supply
+    alter vc5 dc = level
+    let level = (floor(code/16) - 2*floor(code/32))*supply
+    alter vc4 dc = level
+    let level = (floor(code/8) - 2*floor(code/16))*supply
+    alter vc3 dc = level
+    let level = (floor(code/4) - 2*floor(code/8))*supply
+    alter vc2 dc = level
+    let level = (floor(code/2) - 2*floor(code/4))*supply
+    alter vc1 dc = level
+    let level = (code - 2*floor(code/2))*supply
+    alter vc0 dc = level
+    let level = half*supply
+    alter vhf dc = level
+    let level = (1 - half)*supply
+    alter ven dc = level
+    if code < 10
+      set state = "c0{$&code}_h{$&half}"
+    else
+      set state = "c{$&code}_h{$&half}"
+    end
+    sp dec 40 0.1e9 23e9
+    wrdata stress_{$state}.dat s_1_1 s_2_1 s_1_2 s_2_2
+    destroy all
+    let half = half + 1
+  end
+  let code = code + 8
+end
+echo stress_states_done = 18
 .endc
 .end

@@ -57,6 +57,11 @@ lw_drain d2i d2 50p
 * r3 damps the gate loop, whose wiring and the common ground bond gave k below 1 near 12 GHz undamped
 xl3 g2 g2c coil l=0.085n
 xr3 g2c g2r vss rppd w=23.5u l=0.5u b=0 ; 8.5 ohm
+* the exposed pad shares 50 ph between the grounds, and cgs2 with the gate loop then rings near
+* 10 GHz; a series rc at m2's gate damps it there, where a larger r3 would cost more gain at 5.2 GHz
+xrsn g2 nsn vss rppd w=6.7u l=0.5u b=0 ; 30 ohm
+xcsn nsn nsw cap_cmim w=25.8u l=25.8u ; 1 pF, about 6 ohm at 10 GHz
+lw_snubber nsw vss 50p
 * c3 72 pF, 0.4 ohm at 5.2 GHz, an rf ground for the gate branch in both bands
 xc3 g2r g2w cap_cmim w=219u l=219u
 lw_gate g2w vss 50p

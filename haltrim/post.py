@@ -12,7 +12,7 @@ from haltrim.noise import noise_figures
 from haltrim.settle import (code_from_bits, rising_edge, settle_time, value_at,
                             whole_cycles, window_mean)
 from haltrim.loop import loop_figures
-from haltrim.sparams import band_figures, l3_figures, sparam_figures, stability_figures
+from haltrim.sparams import band_figures, l3_figures, sparam_figures, stability_figures, stress_figures
 from haltrim.tones import transducer_gain_db, two_tone
 
 RATIO = 16
@@ -132,6 +132,7 @@ def _sparam(args):
 
 def _stability(args):
     figures = stability_figures(args.dir)
+    figures.update(stress_figures(args.dir))
     figures.update(loop_figures(args.dir))
     return figures
 
@@ -178,7 +179,7 @@ def _parser():
         return sub
 
     bench("sparam", _sparam, "S21, S11 and S22 at both bands from sp.dat")
-    bench("stability", _stability, "K, mu and |D| over the 128 stab_cCC_hH.dat states")
+    bench("stability", _stability, "K, mu and |D| over the DAC states, those with RB bypassed and the package stress states")
     bench("drift", _drift, "S21 and M1's current at the four supply and temperature corners, code frozen")
     noise = bench("noise", _noise, "noise figure at both bands from noise.dat")
     noise.add_argument("--source-resistance", type=float, default=50.0, metavar="OHM")
@@ -213,7 +214,7 @@ def format_figure(name, value):
 
     # mu lies some 2e-5 above its limit of 1, so it keeps six significant figures with their trailing
     # zeros and is rounded down, because a value rounded up could print as the limit it misses
-    if name == "mu_min":
+    if name in ("mu_min", "mu_stress_min"):
         exact = Decimal(repr(value))
         step = Decimal(1).scaleb(exact.adjusted() - 5)
         return format(exact.quantize(step, rounding=ROUND_FLOOR), "f")

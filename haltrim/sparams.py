@@ -11,6 +11,11 @@ BAND_POINTS = 41
 CODES = 64
 HALVES = 2
 
+# the search visits these codes with RB bypassed (the trials of bits 5 to 2), and the package
+# stress runs on every eighth code and the top one
+BYPASS_CODES = tuple(range(0, CODES, 4))
+STRESS_CODES = tuple(range(0, CODES, 8)) + (CODES - 1,)
+
 # relative slack on band edges, for rounding in the written frequencies
 EDGE = 1e-6
 
@@ -151,25 +156,30 @@ def l3_figures(folder):
     return figures
 
 
-def state_name(code, half):
-    return f"stab_c{code:02d}_h{half}.dat"
+def state_name(code, half, bypass=False):
+    return f"stab_c{code:02d}_h{half}{'_bypass' if bypass else ''}.dat"
 
 
-def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
-    folder = Path(folder)
-    states = [(code, half) for code in range(CODES) for half in range(HALVES)]
-    missing = [state_name(code, half) for code, half in states
-               if not (folder / state_name(code, half)).is_file()]
+def stress_name(code, half):
+    return f"stress_c{code:02d}_h{half}.dat"
+
+
+def _require_states(folder, names, what):
+    missing = [name for name in names if not (folder / name).is_file()]
     if missing:
         shown = " ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
-        raise ReductionError(f"{len(missing)} of {len(states)} stability states are missing: {shown}")
+        raise ReductionError(f"{len(missing)} of {len(names)} {what} are missing: {shown}")
 
+
+def _worst_states(folder, states, start, stop, wide_stop):
+    """Least K over start to stop, and least mu and largest |D| up to wide_stop, over the states,
+    each a (name, label) pair."""
     worst = None
     k_wide = np.inf
     mu_min = np.inf
     delta_max = 0.0
-    for code, half in states:
-        path = folder / state_name(code, half)
+    for name, label in states:
+        path = folder / name
         frequency, s = read_sparams(path)
         _require_span(path, frequency, start, wide_stop)
         k = rollett_k(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
@@ -177,7 +187,7 @@ def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
         band = _in_band(path, frequency, start, stop)
         index = int(np.argmin(np.where(band, k, np.inf)))
         if worst is None or k[index] < worst[0]:
-            worst = (float(k[index]), code, half, float(frequency[index]))
+            worst = (float(k[index]), label, float(frequency[index]))
 
         # the sweep runs on to 40 GHz for the loop figures, so mu and delta stop at wide_stop
         wide = _in_band(path, frequency, start, wide_stop)
@@ -186,13 +196,41 @@ def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
         mu_min = min(mu_min, float(mu[wide].min()))
         delta = abs(determinant(s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"]))
         delta_max = max(delta_max, float(delta[wide].max()))
+    return worst, k_wide, mu_min, delta_max
 
+
+def stability_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
+    folder = Path(folder)
+    states = [(state_name(code, half), (code, half, 0)) for code in range(CODES) for half in range(HALVES)]
+    _require_states(folder, [name for name, _ in states], "stability states")
+    bypassed = [(state_name(code, 0, bypass=True), (code, 0, 1)) for code in BYPASS_CODES]
+    _require_states(folder, [name for name, _ in bypassed], "states with RB bypassed")
+
+    worst, k_wide, mu_min, delta_max = _worst_states(folder, states + bypassed, start, stop, wide_stop)
+    code, half, bypass = worst[1]
     return {
         "k_min": worst[0],
         "k_min_20g": k_wide,
         "mu_min": mu_min,
         "delta_max": delta_max,
-        "worst_code": worst[1],
-        "worst_half": worst[2],
-        "worst_freq_ghz": worst[3] / 1e9,
+        "worst_code": code,
+        "worst_half": half,
+        "worst_bypass": bypass,
+        "worst_freq_ghz": worst[2] / 1e9,
+    }
+
+
+def stress_figures(folder, start=0.1e9, stop=12e9, wide_stop=20e9):
+    """The same figures over the package stress states."""
+    folder = Path(folder)
+    states = [(stress_name(code, half), (code, half)) for code in STRESS_CODES for half in range(HALVES)]
+    _require_states(folder, [name for name, _ in states], "package stress states")
+
+    worst, _, mu_min, _ = _worst_states(folder, states, start, stop, wide_stop)
+    return {
+        "k_stress_min": worst[0],
+        "mu_stress_min": mu_min,
+        "stress_worst_code": worst[1][0],
+        "stress_worst_half": worst[1][1],
+        "stress_worst_freq_ghz": worst[2] / 1e9,
     }

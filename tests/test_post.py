@@ -108,10 +108,16 @@ def test_stability(tmp_path):
         for half in range(2):
             (tmp_path / f"stab_c{code:02d}_h{half}.dat").write_text(text)
             wrdata.write(tmp_path / f"loop_c{code:02d}_h{half}.dat", LOOP)
+    for code in range(0, 64, 4):
+        (tmp_path / f"stab_c{code:02d}_h0_bypass.dat").write_text(text)
+    for code in (0, 8, 16, 24, 32, 40, 48, 56, 63):
+        for half in range(2):
+            (tmp_path / f"stress_c{code:02d}_h{half}.dat").write_text(text)
     figures = figures_of(post("stability", folder=tmp_path))
     assert list(figures) == ["k_min", "k_min_20g", "mu_min", "delta_max", "worst_code", "worst_half",
-                             "worst_freq_ghz", "loop_g_min_ms", "loop_worst_code", "loop_worst_half",
-                             "loop_worst_freq_ghz"]
+                             "worst_bypass", "worst_freq_ghz", "k_stress_min", "mu_stress_min",
+                             "stress_worst_code", "stress_worst_half", "stress_worst_freq_ghz",
+                             "loop_g_min_ms", "loop_worst_code", "loop_worst_half", "loop_worst_freq_ghz"]
     assert figures["loop_g_min_ms"] == pytest.approx(20.0)
     # S11 = 0.2, S22 = 0.1, S21 = 2.5, S12 = 0.05 everywhere
     k = (1 - 0.04 - 0.01 + (0.02 - 0.125) ** 2) / (2 * 0.125)
@@ -122,6 +128,10 @@ def test_stability(tmp_path):
     line = next(line for line in post("stability", folder=tmp_path).stdout.splitlines() if line.startswith("mu_min"))
     assert line == "mu_min = 3.90243"
 
+    assert figures["k_stress_min"] == pytest.approx(k, abs=1e-6)
+
+    (tmp_path / "stress_c56_h1.dat").unlink()
+    assert_fails(post("stability", folder=tmp_path), "stress_c56_h1.dat")
     (tmp_path / "stab_c31_h0.dat").unlink()
     assert_fails(post("stability", folder=tmp_path), "stab_c31_h0.dat")
 

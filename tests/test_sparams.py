@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from haltrim import ReductionError, wrdata
-from haltrim.sparams import (at_frequency, band_figures, edwards_sinsky_mu, l3_figures, least_k,
-                             rollett_k, sparam_figures, stability_figures, state_name)
+from haltrim.sparams import (BYPASS_CODES, STRESS_CODES, at_frequency, band_figures, edwards_sinsky_mu,
+                             l3_figures, least_k, rollett_k, sparam_figures, stability_figures, state_name,
+                             stress_figures, stress_name)
 
 SWEEP = np.array([0.1, 1, 2, 5, 11, 12, 15, 20]) * 1e9
 
@@ -97,16 +98,25 @@ def test_least_k_needs_the_whole_band(tmp_path, frequency):
         least_k(path)
 
 
-def write_states(folder, special=()):
+def write_states(folder, special=(), bypassed=(), stressed=()):
     plain = folder / "plain.dat"
     write_matched(plain, 0.5)
     text = plain.read_text()
     for code in range(64):
         for half in range(2):
             (folder / state_name(code, half)).write_text(text)
+    for code in BYPASS_CODES:
+        (folder / state_name(code, 0, bypass=True)).write_text(text)
+    for code in STRESS_CODES:
+        for half in range(2):
+            (folder / stress_name(code, half)).write_text(text)
     plain.unlink()
     for (code, half), coupling in special:
         write_matched(folder / state_name(code, half), coupling)
+    for code, coupling in bypassed:
+        write_matched(folder / state_name(code, 0, bypass=True), coupling)
+    for (code, half), coupling in stressed:
+        write_matched(folder / stress_name(code, half), coupling)
 
 
 def with_dip(index, coupling):
@@ -157,6 +167,8 @@ def test_stability_ignores_mu_and_delta_beyond_20_ghz(tmp_path):
     for code in range(64):
         for half in range(2):
             (tmp_path / state_name(code, half)).write_text(text)
+    for code in BYPASS_CODES:
+        (tmp_path / state_name(code, 0, bypass=True)).write_text(text)
     plain.unlink()
     figures = stability_figures(tmp_path)
     assert figures["mu_min"] == pytest.approx(2.0, abs=1e-12)
@@ -168,6 +180,61 @@ def test_stability_names_a_missing_state(tmp_path):
     (tmp_path / "stab_c17_h1.dat").unlink()
     with pytest.raises(ReductionError, match="1 of 128 stability states are missing: stab_c17_h1.dat"):
         stability_figures(tmp_path)
+
+
+@pytest.mark.parametrize("bypass_worse", [True, False])
+def test_stability_takes_in_the_bypassed_states(tmp_path, bypass_worse):
+    plain, bypassed = (0.7, 0.8) if bypass_worse else (0.8, 0.7)
+    write_states(tmp_path, special=[((20, 0), with_dip(3, plain))], bypassed=[(20, with_dip(3, bypassed))])
+    figures = stability_figures(tmp_path)
+    assert figures["k_min"] == pytest.approx(k_of(0.8), abs=1e-12)
+    assert figures["mu_min"] == pytest.approx(1 / 0.8, abs=1e-12)
+    assert (figures["worst_code"], figures["worst_half"], figures["worst_bypass"]) == (20, 0, int(bypass_worse))
+
+
+def test_stability_names_a_missing_bypassed_state(tmp_path):
+    write_states(tmp_path)
+    (tmp_path / "stab_c44_h0_bypass.dat").unlink()
+    with pytest.raises(ReductionError, match="1 of 16 states with RB bypassed are missing: stab_c44_h0_bypass.dat"):
+        stability_figures(tmp_path)
+
+
+def test_stability_ignores_the_stress_states(tmp_path):
+    write_states(tmp_path, stressed=[((63, 1), with_dip(4, 0.9))])
+    assert stability_figures(tmp_path)["k_min"] == pytest.approx(k_of(0.5), abs=1e-12)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_stress_picks_the_worst_state(tmp_path, worst_first):
+    first, last = (0, 0), (63, 1)
+    worst, other = (first, last) if worst_first else (last, first)
+    write_states(tmp_path, special=[((8, 1), with_dip(4, 0.95))],
+                 stressed=[(worst, with_dip(2, 0.8)), (other, with_dip(4, 0.7))])
+    figures = stress_figures(tmp_path)
+    assert figures["k_stress_min"] == pytest.approx(k_of(0.8), abs=1e-12)
+    assert figures["mu_stress_min"] == pytest.approx(1 / 0.8, abs=1e-12)
+    assert (figures["stress_worst_code"], figures["stress_worst_half"]) == worst
+    assert figures["stress_worst_freq_ghz"] == pytest.approx(2.0)
+
+
+def test_stress_runs_on_every_eighth_code_and_the_top_one():
+    assert STRESS_CODES == (0, 8, 16, 24, 32, 40, 48, 56, 63)
+    assert BYPASS_CODES == tuple(range(0, 64, 4))
+
+
+def test_stress_names_a_missing_state(tmp_path):
+    write_states(tmp_path)
+    (tmp_path / "stress_c63_h1.dat").unlink()
+    with pytest.raises(ReductionError, match="1 of 18 package stress states are missing: stress_c63_h1.dat"):
+        stress_figures(tmp_path)
+
+
+def test_stress_garbled_state(tmp_path):
+    write_states(tmp_path)
+    path = tmp_path / "stress_c16_h0.dat"
+    path.write_text(path.read_text()[:-40] + "\n")
+    with pytest.raises(ReductionError, match="stress_c16_h0.dat: line 9 has"):
+        stress_figures(tmp_path)
 
 
 def test_stability_with_no_states(tmp_path):

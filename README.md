@@ -33,16 +33,21 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 The amplifier is specified and signed off in the application circuit of
 benches/include/application.inc, which every RF bench includes. Each supply
 pin is fed through 1 nH and 0.1 ohm, a bond wire and its pad. The core's
-ground vss and M1's source return vss_ls each go to the exposed pad through
-several down bonds, 0.1 nH each. The ports are referred to the RF pads, with
-80 fF of pad and ESD load on each.
+ground vss and M1's source return vss_ls each go down to the exposed pad
+through several bonds, 0.1 nH for each group, and the two groups couple with
+k = 0.3. The pad reaches the board through 20 pH of vias. The ports are
+referred to the RF pads, with 80 fF of pad and ESD load on each.
 
 ```
  vdd_rf supply --0.1 ohm--1 nH--+ vdd_rf pin     vdd supply --0.1 ohm--1 nH--+ vdd pin
                                 |                                            |
                       on-chip decoupling                           on-chip decoupling
- rfin pad (80 fF) -- 50 ohm     vss pin --0.1 nH-- exposed pad    vss_ls pin --0.1 nH-- exposed pad
- rfout pad (80 fF) -- 50 ohm
+
+ vss pin ----0.1 nH--+
+                     )  k = 0.3
+ vss_ls pin -0.1 nH--+-- exposed pad --20 pH-- board ground
+
+ rfin pad (80 fF) -- 50 ohm      rfout pad (80 fF) -- 50 ohm
 ```
 
 ## Results

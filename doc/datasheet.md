@@ -46,11 +46,13 @@ pins below.
 The amplifier is specified in the circuit below, which every RF bench
 includes (benches/include/application.inc). Each supply pin is fed through
 1 nH and 0.1 ohm, a bond wire and its pad. The two grounds go down to the
-exposed pad through several bonds each, 0.1 nH for each group. M1's source
-returns on vss_ls, so that the bond of the output network, the decoupling and
-the logic stays out of the input loop, and that bond is part of the
-degeneration. The ports are referred to the RF pads, each with 80 fF of pad
-and ESD load.
+exposed pad through several bonds each, 0.1 nH for each group, and the two
+groups couple with k = 0.3. The pad reaches the board through 20 pH of vias.
+Seen from the two ground pins the package is a T network, 70 pH of each
+pin's own and 50 pH shared. M1's source returns on vss_ls, so that the bond
+of the output network, the decoupling and the logic stays out of the input
+loop, and that bond is part of the degeneration. The ports are referred to
+the RF pads, each with 80 fF of pad and ESD load.
 
 ```
  vdd_rf source --[0.1 ohm]--[1 nH]--o vdd_rf          vdd source --[0.1 ohm]--[1 nH]--o vdd
@@ -58,8 +60,12 @@ and ESD load.
                            100 pF || 50 pF + 6.5 ohm                      20 pF || 20 pF + 10 ohm
                            (on chip, at the top of Ld)                    (on chip)
                                     |                                                 |
- exposed pad --[0.1 nH]-------------o vss ---------------------------------------------+
- exposed pad --[0.1 nH]-------------o vss_ls (M1's source, through Ls and 50 pH of wiring)
+          +--[0.1 nH]---------------o vss ---------------------------------------------+
+ epad ----+        k = 0.3
+   |      +--[0.1 nH]---------------o vss_ls (M1's source, through Ls and 50 pH of wiring)
+ [20 pH]
+   |
+ board ground
 
  50 ohm source --o rfin (80 fF pad)              rfout (80 fF pad) o-- 50 ohm load
 ```
