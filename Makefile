@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SIM := build/signoff/lna.sim
 BLOCKS := $(basename $(notdir $(filter-out layout/common.py,$(wildcard layout/*.py))))
 
-.PHONY: all rtl gmid model test function signoff crossings spread layout layout-png logic flow flow-png touchstone linearity-corners plots clean
+.PHONY: all rtl gmid model test function signoff crossings spread layout layout-png logic flow flow-png touchstone linearity-corners plots clean tune
 
 all: rtl gmid model
 
@@ -81,6 +81,18 @@ touchstone: rtl layout model
 	    --comment "schematic core, extracted bias_dac, replica and comparator" \
 	    --comment "made by make touchstone at commit $$(git rev-parse --short HEAD)" || exit 1; \
 	done
+
+# lna_core's networks by a nodal solve at every corner and crossing, their S21 against the sparam
+# bench, then a coordinate search from the committed values; SPARAM=DIR reads the sparam bench's
+# corner folders of an earlier run instead of running it
+TUNE_JOBS ?= 2
+SPARAM ?=
+
+tune: layout model
+	signoff sim -j $(TUNE_JOBS) $(CONFIG) tune $(if $(SPARAM),,sparam) --corner $(CORNER_LIST) --out build/tune/lna
+	signoff sim -j $(TUNE_JOBS) signoff/crossings.toml tune --out build/tune/crossings
+	$(PYTHON) -m haltrim.tune report build/tune/lna/spec/tune build/tune/crossings/spec/tune \
+	  --sparam $(or $(SPARAM),build/tune/lna/spec/sparam)
 
 # the linearity bench at every corner; the table is written even when a corner fails
 linearity-corners: rtl layout model

@@ -106,23 +106,33 @@ def least_k(path, start=0.1e9, stop=12e9):
     return float(k[index]), float(frequency[band][index])
 
 
-def sparam_figures(folder):
-    path = Path(folder) / "sp.dat"
-    frequency, s = read_sparams(path)
+def centre_figures(frequency, s, path="sp.dat"):
+    """S21, S11 and S22 in dB at both band centres, from the arrays that read_sparams gives."""
     figures = {}
     for port, name in (("s_2_1", "s21"), ("s_1_1", "s11"), ("s_2_2", "s22")):
         for target, label in BANDS:
             try:
                 figures[f"{name}_{label}_db"] = float(db(at_frequency(frequency, s[port], target)))
             except ReductionError as error:
-                raise ReductionError(f"{path.name}: {name} at {target:g} Hz: {error}") from None
+                raise ReductionError(f"{Path(path).name}: {name} at {target:g} Hz: {error}") from None
     return figures
+
+
+def sparam_figures(folder):
+    path = Path(folder) / "sp.dat"
+    frequency, s = read_sparams(path)
+    return centre_figures(frequency, s, path)
 
 
 def band_figures(folder):
     """Least S21 and greatest S11 over each WLAN band, from sp.dat."""
     path = Path(folder) / "sp.dat"
     frequency, s = read_sparams(path)
+    return edge_figures(frequency, s, path)
+
+
+def edge_figures(frequency, s, path="sp.dat"):
+    """Least S21 and greatest S11 over each WLAN band, from the arrays that read_sparams gives."""
     figures = {}
     for start, stop, label in EDGES:
         _require_span(path, frequency, start, stop)
