@@ -84,15 +84,17 @@ touchstone: rtl layout model
 
 # lna_core's networks by a nodal solve at every corner and crossing, their S21 against the sparam
 # bench, then a coordinate search from the committed values; SPARAM=DIR reads the sparam bench's
-# corner folders of an earlier run instead of running it
+# corner folders of an earlier run instead of running it, and TUNE_FLAGS go to the report
+# (--s11-max, --k-min, --at NAME=SIZE, --no-search)
 TUNE_JOBS ?= 2
 SPARAM ?=
+TUNE_FLAGS ?=
 
 tune: layout model
 	signoff sim -j $(TUNE_JOBS) $(CONFIG) tune $(if $(SPARAM),,sparam) --corner $(CORNER_LIST) --out build/tune/lna
 	signoff sim -j $(TUNE_JOBS) signoff/crossings.toml tune --out build/tune/crossings
 	$(PYTHON) -m haltrim.tune report build/tune/lna/spec/tune build/tune/crossings/spec/tune \
-	  --sparam $(or $(SPARAM),build/tune/lna/spec/sparam)
+	  --sparam $(or $(SPARAM),build/tune/lna/spec/sparam) $(TUNE_FLAGS)
 
 # the linearity bench at every corner; the table is written even when a corner fails
 linearity-corners: rtl layout model

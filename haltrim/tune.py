@@ -21,7 +21,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # tunable elements of lna_core and the bounds of the size that the search moves:
 # l of a coil, the side of a square cap_cmim (w = l), l of an rppd or rsil at its own w,
-# the value of a plain l, c or r
+# the value of a plain l, c or r; equal bounds stamp an element at its size and hold it there
 TUNABLE = {
     "xcin": (40e-6, 100e-6),
     "xl1": (1.0e-9, 5.0e-9),
@@ -38,6 +38,7 @@ TUNABLE = {
     "xl4": (2.0e-9, 5.0e-9),
     "xc4": (8e-6, 30e-6),
     "xcout": (8e-6, 30e-6),
+    "xcdec": (258e-6, 258e-6),
 }
 
 # wiring stamped with the tunable elements and never searched; K is taken with it at the
@@ -224,7 +225,7 @@ def tunable_elements(core, table=TUNABLE, stress=STRESS):
         if element.name not in table:
             continue
         low, high = table[element.name]
-        if not low <= size <= high:
+        if not low * (1 - 1e-9) <= size <= high * (1 + 1e-9):
             raise ReductionError(f"{element.name} is {size:g} in lna_core, outside its bounds {low:g} to {high:g}")
     return elements
 
@@ -887,7 +888,21 @@ def load_runs(folders):
     return runs
 
 
-def report(folders, sparam=None, searching=True, s11_limit=-10.0, k_limit=1.0):
+def parse_sizes(texts, runs):
+    """NAME=SIZE pairs for stamped elements, the size in SPICE notation."""
+    names = [part.name for part in runs[0].parts]
+    sizes = {}
+    for text in texts:
+        name, _, value = text.partition("=")
+        if name not in names:
+            raise ReductionError(f"--at {text}: {name} is not stamped (stamped: {' '.join(names)})")
+        sizes[name] = spice_number(value)
+        if sizes[name] <= 0:
+            raise ReductionError(f"--at {text}: the size must be positive")
+    return sizes
+
+
+def report(folders, sparam=None, searching=True, s11_limit=-10.0, k_limit=1.0, at=()):
     started = time.monotonic()
     runs = load_runs(folders)
     results = evaluate(runs, {})
@@ -898,18 +913,26 @@ def report(folders, sparam=None, searching=True, s11_limit=-10.0, k_limit=1.0):
              "worst over the corners, committed values:", *worst_lines(worst(results))]
 
     full = max(row["full"] for row in agreed.values())
-    lines.append(f"S21 against the tuning runs' whole circuit: largest difference {full:.3f} dB "
+    lines.append(f"S21 against the tuning runs' whole circuit: largest difference {full:.4f} dB "
                  f"(limit {AGREEMENT_DB} dB)")
     compared = [corner for corner, row in agreed.items() if "sparam" in row]
     failed = full > AGREEMENT_DB
     if compared:
         largest = max(agreed[corner]["sparam"] for corner in compared)
         lines.append(f"S21 against the sparam bench at {' '.join(compared)}: largest difference "
-                     f"{largest:.3f} dB (limit {AGREEMENT_DB} dB)")
+                     f"{largest:.4f} dB (limit {AGREEMENT_DB} dB)")
         failed = failed or largest > AGREEMENT_DB
     print("\n".join(lines), flush=True)
     if failed:
         raise ReductionError(f"the stamped networks disagree with the whole circuit by more than {AGREEMENT_DB} dB")
+
+    if at:
+        sizes = parse_sizes(at, runs)
+        chosen = evaluate(runs, sizes)
+        parts = {part.name: part for part in runs[0].parts}
+        given = ", ".join(f"{name} {describe(parts[name], size)}" for name, size in sizes.items())
+        print("\n".join(["", f"with {given}:", *table_lines(runs, chosen, None), "",
+                         "worst over the corners:", *worst_lines(worst(chosen))]), flush=True)
 
     if searching:
         bounds = {name: TUNABLE[name] for name in TUNABLE}
@@ -946,13 +969,15 @@ def main(argv=None):
     reporting.add_argument("--no-search", action="store_true")
     reporting.add_argument("--s11-max", type=float, default=-10.0)
     reporting.add_argument("--k-min", type=float, default=1.0)
+    reporting.add_argument("--at", action="append", default=[], metavar="NAME=SIZE",
+                           help="figures with a stamped element at another size, such as xl3=0.1n")
     args = parser.parse_args(argv)
 
     try:
         if args.action == "bench":
             print("\n".join(figure_lines(bench(), format_figure)))
         else:
-            report(args.runs, args.sparam, not args.no_search, args.s11_max, args.k_min)
+            report(args.runs, args.sparam, not args.no_search, args.s11_max, args.k_min, args.at)
     except ReductionError as error:
         print(f"haltrim.tune {args.action}: {error}", file=sys.stderr)
         return 1

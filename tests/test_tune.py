@@ -9,7 +9,7 @@ import pytest
 from haltrim import ReductionError, wrdata
 from haltrim.tune import (CORE, PORT_OHMS, STRESS, TUNABLE, Merit, Part, Run, coil_impedance,
                           committed_size, corner_figures, full_core, load_run, merit, open_core,
-                          read_admittance, read_core, rounded, search, split_nodes, spice_number,
+                          parse_sizes, read_admittance, read_core, rounded, search, split_nodes, spice_number,
                           tunable_elements, two_port, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -219,6 +219,21 @@ def test_search_finds_the_resonance_between_the_bands():
     assert sizes["c1"] == pytest.approx(expected, rel=2e-3)
     assert evaluations > 10
     assert "l1" not in sizes
+
+
+def test_equal_bounds_hold_an_element():
+    frequency = np.linspace(0.1e9, 12e9, 240)
+    parts = [Part("l1", "l", ("rfin", "mid"), 1e-9), Part("c1", "c", ("mid", "rfout"), 1e-12)]
+    run = empty_run(parts, frequency, internal=("mid",))
+    sizes, evaluations = search([run], {"c1": (1e-12, 1e-12)}, -10.0, 0.0)
+    assert sizes == {"c1": 1e-12} and evaluations == 1
+
+
+def test_sizes_for_a_what_if():
+    run = load_run(CASES / "tune_series")
+    assert parse_sizes(["c1=2.2p", "l1=1.5n"], [run]) == {"c1": pytest.approx(2.2e-12), "l1": pytest.approx(1.5e-9)}
+    with pytest.raises(ReductionError, match="xl9 is not stamped"):
+        parse_sizes(["xl9=1n"], [run])
 
 
 def test_rounding_follows_the_netlist():
