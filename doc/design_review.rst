@@ -318,6 +318,21 @@ entry says otherwise.
      - The base cell and the LSB were sized for 4 sigma of that spread at
        every corner and crossing.
      - trim range rows; the design note on the DAC's trim range
+   * - P11
+     - The input, output and gate networks were tuned by a nodal solve that
+       was not in the project, so the sizes could not be reproduced and the
+       drawn core could not be tuned again the same way.
+     - medium
+     - ``make tune`` runs the nodal solve at every corner and crossing: the
+       rest of the circuit's admittance from ngspice at the calibrated code
+       and at code 63, the tunable elements of lna_core stamped back from one
+       table in the tool, S21, S11 and K, then a coordinate search from the
+       committed values. It checks S21 against the sparam bench within
+       0.1 dB and fails beyond it.
+     - the tool's tests in ``make test`` (a series LC at and off resonance, a
+       coil against ngspice, the worst over unequal corners in both orders,
+       missing and garbled run files); the agreement that ``make tune``
+       prints, 0.0002 dB at the five corners at commit 3c747ca (outside CI)
 
 The reviewers also worked these cases through the plan and found them sound.
 Each now has a test or run of its own.

@@ -38,6 +38,7 @@ TUNABLE = {
     "xl4": (2.0e-9, 5.0e-9),
     "xc4": (8e-6, 30e-6),
     "xcout": (8e-6, 30e-6),
+    # the bare vdd_rf decoupling, held, for runs with --at
     "xcdec": (258e-6, 258e-6),
 }
 
@@ -203,7 +204,8 @@ def committed_size(element):
         if element.cell == CAPACITOR:
             width, length = spice_number(params["w"]), spice_number(params["l"])
             if not math.isclose(width, length, rel_tol=1e-9):
-                raise ReductionError(f"{element.name} is {width:g} by {length:g} m, and only a square cap_cmim is tuned")
+                raise ReductionError(f"{element.name} is {width:g} by {length:g} m, "
+                                     "and only a square cap_cmim is tuned")
             return width
         if element.cell in RESISTORS:
             return spice_number(params["l"])
@@ -840,7 +842,7 @@ def table_lines(runs, results, agreed):
         cells += [f"{figures['k_cal']:.2f}", f"{figures['k_top']:.2f}"]
         if agreed is not None:
             row = agreed[run.corner]
-            cells += [f"{row[key]:.3f}" if key in row else "-" for key in ("full", "sparam")]
+            cells += [f"{row[key]:.4f}" if key in row else "-" for key in ("full", "sparam")]
         lines.append("  ".join(f"{cell:>{width}}" for cell, width in zip(cells, widths)))
     return lines
 
@@ -924,7 +926,8 @@ def report(folders, sparam=None, searching=True, s11_limit=-10.0, k_limit=1.0, a
         failed = failed or largest > AGREEMENT_DB
     print("\n".join(lines), flush=True)
     if failed:
-        raise ReductionError(f"the stamped networks disagree with the whole circuit by more than {AGREEMENT_DB} dB")
+        raise ReductionError(f"the stamped networks disagree with the whole circuit by more than "
+                             f"{AGREEMENT_DB} dB")
 
     if at:
         sizes = parse_sizes(at, runs)

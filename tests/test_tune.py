@@ -231,7 +231,8 @@ def test_equal_bounds_hold_an_element():
 
 def test_sizes_for_a_what_if():
     run = load_run(CASES / "tune_series")
-    assert parse_sizes(["c1=2.2p", "l1=1.5n"], [run]) == {"c1": pytest.approx(2.2e-12), "l1": pytest.approx(1.5e-9)}
+    sizes = parse_sizes(["c1=2.2p", "l1=1.5n"], [run])
+    assert sizes == {"c1": pytest.approx(2.2e-12), "l1": pytest.approx(1.5e-9)}
     with pytest.raises(ReductionError, match="xl9 is not stamped"):
         parse_sizes(["xl9=1n"], [run])
 

@@ -147,6 +147,7 @@ rest of build/.
 | `make flow` | runs the stock OpenROAD flow on cal_fsm into build/flow and times it at both corners |
 | `make model-yield` | builds every-code tables at the five corners and runs the model over 1000 mismatch draws into doc/model_yield.rst |
 | `make linearity-corners` | runs the linearity bench at the five corners into doc/linearity.rst |
+| `make tune` | runs the nodal solve of lna_core's networks at every corner and crossing, prints S21, S11 and K with their agreement with the sparam bench, then searches from the committed values (design note on supply feeds, section Runs) |
 | `make touchstone` | writes build/touchstone/haltrim_lna_CORNER.s2p at the calibrated code, for system simulation |
 | `make plots` | draws the datasheet's curves from a sign-off run (SPEC is its spec folder, RUN its name) |
 | `make layout-png`, `make flow-png` | render the drawn blocks and the routed cal_fsm into doc/ |

@@ -42,3 +42,14 @@ together with the slow devices' lower gain at 85 C. A 20 percent higher
 reference current (600 uA) added 0.1 dB at ss_hot and 0.4 to 0.6 dB at the ff
 corners, and was not taken, because it moves the codes towards the upper rail
 at the slow corners.
+
+The searches of this note and its table's S21 figures came from a script
+outside the project, on the core of that time with one ground bond. The same
+nodal solve and search is now `make tune` (the note "Supply feeds, decoupling
+and the ground of M1's source", section Runs). It runs on the current core,
+with the split ground, L3 at 0.085 nH with R3, and C3 at 72 pF, so it repeats
+the trend and not these figures. On that core at commit 3c747ca (schematic
+core, drawn blocks extracted), L3 at
+0.16 nH raises S21 at 5.2 GHz at ss_bcs from 10.25 to 10.43 dB and takes the
+least K at code 63 from 1.29 to 0.62 (ss_cold at 1.32 V, gate wiring at twice
+its estimate), from `make tune TUNE_FLAGS="--no-search --at xl3=0.16n"`.

@@ -24,8 +24,9 @@ of Ld, which costs 2 to 4 dB of S21 at 2.44 GHz. The choice was made from K and
 S21 together: K stays at 1.27 or more at every code, corner and cold
 supply crossing (CI run of commit b2074a2) with the feed's resonance inside
 the 0.1 to 12 GHz span. More bare capacitance also raises
-S21 at 2.44 GHz (150 pF gave 0.6 dB more than 50 pF at ss_bcs in the tuning
-runs), and 100 pF was taken for its area.
+S21 at 2.44 GHz, and 100 pF was taken for its area. At ss_bcs, 150 pF gives
+13.92 dB and 50 pF 13.25 dB (`make tune TUNE_FLAGS="--no-search --at
+xcdec=316.2u"`, and the same with `xcdec=182.6u`, at commit 3c747ca).
 
 The cap_cmim area is about 66,600 um^2 bare and 33,300 um^2 damped
 (1.5 fF/um^2), 0.1 mm^2 in all. vdd, which feeds the DAC and the logic cells,
@@ -52,10 +53,52 @@ least in the tuning runs.
 
 ## Runs
 
-The values were tuned with a nodal solve of the passive networks around the
-four-port Y-parameters of the transistors and their bias, taken from ngspice at
-each corner's calibrated code and at code 63. That tuning script is not part
-of the project. The figures were then checked on the project's benches at
+The networks are tuned with `make tune`, which is now part of the project.
+At every corner of the sign-off and every crossing it runs the trim search on
+the whole circuit in its application circuit and reads the operating point at
+the calibrated code and at code 63. It then takes the tunable elements out of
+lna_core and holds each node that they share with the rest of the circuit at
+its operating point with a voltage source. One AC sweep for each node, 0.1 to
+12 GHz in 240 points, gives the admittance of everything else: transistors,
+bias, feeds, pads, bonds and decoupling. The elements are stamped back in
+Python, with the coil model's equations, cap_cmim at the corner's capacitance
+per area and per edge read from ngspice with its 55 mohm, and rppd at the
+resistance of copies measured at the corner. The nodes that only the
+elements reach are eliminated, which leaves the two RF ports.
+
+The tool prints S21 and S11 at the calibrated code and the least K at it and
+at code 63, with the gate loop's wiring at twice its estimate as in the
+stability bench, for each corner and the worst over all of them. It checks
+S21 against the same run's whole circuit and against the sparam bench, within
+0.1 dB, and then searches from the committed values, one element at a time,
+for the best least S21 of the three S21 figures with S11 at the centres and K
+held to their limits. The noise figure is not modelled. The elements and
+their bounds are one table in the tool, keyed by the instance names of
+lna_core, and an element with equal bounds is stamped but not moved.
+
+The S-parameter analysis of ngspice 45 is not used for the rest, because its
+time grows about tenfold for each port past eight (0.4 s with eight ports and
+3.3 s with nine on a small test circuit, more than 20 s with ten), and the
+rest has ten. Each source has 1 mohm in series, so that it does not short a
+bond inductor at DC, and the tool takes it out again. The rppd's capacitance
+to its bulk (about 1 fF for R3) is left out, and a coil's DC drop and the
+calibrated code are those of the committed values.
+
+At commit 3c747ca `make tune` took 4 min 50 s with two simulations at a time
+(schematic core, extracted bias_dac, replica and comparator). At the committed
+values the least S21 is 11.00 dB at 2.44 GHz and 10.04 dB over 5.15 to
+5.35 GHz at ss_hot, and 10.25 dB at 5.2 GHz at ss_bcs. The worst S11 is
+-12.90 and -10.79 dB at ss_bcs, and the least K is 1.69 at the calibrated
+code (ss_cold) and 1.29 at code 63 (ss_cold at 1.32 V). The stamped S21
+agrees with the sparam bench within 0.0002 dB at the five corners. The search
+with S11 at most -10.6 dB and K at least 1.3, the margins that the tuning
+kept (the note "Gain aims with the feeds: three attempts"), raises the least of the three
+S21 figures by 0.01 dB (`make tune TUNE_FLAGS="--s11-max -10.6 --k-min 1.3"`).
+With the plain limits of -10 dB and 1 it reaches 10.31 dB, with S11 at
+-10.06 dB and K at 1.00, margins too thin to take.
+
+The values were first tuned with a script outside the project that made the
+same nodal solve. Its figures were checked on the project's benches at
 commit 9ffbe62 with `signoff sim signoff/lna.toml sparam` and `stability`
 (schematic core, extracted bias_dac, replica and comparator): S21 of
 10.99 and 10.61 dB at ss_hot, 10.25 dB at 5.2 GHz at the crossing of ss with
