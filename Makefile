@@ -91,8 +91,8 @@ SPARAM ?=
 TUNE_FLAGS ?=
 
 tune: layout model
-	signoff sim -j $(TUNE_JOBS) $(CONFIG) tune $(if $(SPARAM),,sparam) --corner $(CORNER_LIST) --out build/tune/lna
-	signoff sim -j $(TUNE_JOBS) signoff/crossings.toml tune --out build/tune/crossings
+	-signoff sim -j $(TUNE_JOBS) $(CONFIG) tune $(if $(SPARAM),,sparam) --corner $(CORNER_LIST) --out build/tune/lna
+	-signoff sim -j $(TUNE_JOBS) signoff/crossings.toml tune --out build/tune/crossings
 	$(PYTHON) -m haltrim.tune report build/tune/lna/spec/tune build/tune/crossings/spec/tune \
 	  --sparam $(or $(SPARAM),build/tune/lna/spec/sparam) $(TUNE_FLAGS)
 

@@ -28,10 +28,12 @@ TUNABLE = {
     "xc1": (10e-6, 50e-6),
     "xlg": (1.0e-9, 5.0e-9),
     "xls": (0.02e-9, 0.3e-9),
-    # above 0.16 nH the gate branch and cgs2 resonate below 15 GHz
-    "xl3": (0.04e-9, 0.16e-9),
+    # the series rc at m2's gate damps the gate branch's ring with cgs2 that a longer l3 brings down
+    "xl3": (0.04e-9, 0.25e-9),
     "xr3": (0.2e-6, 2.0e-6),
     "xc3": (150e-6, 260e-6),
+    "xrsn": (0.2e-6, 1.5e-6),
+    "xcsn": (15e-6, 40e-6),
     "xld": (1.0e-9, 5.0e-9),
     "xc5": (5e-6, 20e-6),
     # 5 nH is the longest coil that the model allows
