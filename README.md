@@ -85,6 +85,57 @@ over the corners (5.97 dB). The datasheet gives the reasons, and
 signoff/pending lists them. The same CI run took 27 minutes on 8 cores,
 inside CI's aim of 30.
 
+## Fresh machine
+
+On a fresh clone two commands set the machine up and show that it works:
+
+```
+make function    # the function bench at tt, about 9 minutes
+make test        # the tests, about 2 minutes
+```
+
+Each target builds what it needs first: the logic for d_cosim, the drawn
+blocks, the Verilog-A model and a Python environment in build/venv. The
+environment is made with `python3 -m venv --system-site-packages`, so that
+KLayout's module is still found, and pip installs numpy, pytest and matplotlib
+into it, because the system's python3 may be externally managed and refuse
+pip. The Makefile puts build/venv/bin first on PATH, so the reductions that
+signoff starts run in it as well. Run by hand, signoff and the scripts in
+tools/ need the same (`export PATH=$PWD/build/venv/bin:$PATH`). A stamp file
+(build/venv/installed) keeps later targets from making the environment again,
+and `make clean` removes it with the rest of build/. Where Debian's python3 has
+no venv module, python3-venv must be installed first. `.ci/run` does that and
+then runs the same `make test`.
+
+The machine needs the PDK in `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk) and
+OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with
+ngspice 45 (OSDI and d_cosim), OpenVAF, Icarus Verilog, KLayout (with its
+Python module), Magic, Netgen, OpenROAD, Yosys and `signoff` on the path.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic for d_cosim, the gm/ID tables and the Verilog-A model |
+| `make venv` | makes the Python environment in build/venv |
+| `make layout` | draws bias_dac, replica and comparator with the kit's PCells into build/gds/ |
+| `make rules` | runs the project's own LU.b and wide-metal spacing scripts on every GDS in build/gds/ |
+| `make test` | runs the tests of the reductions, the model, the rule scripts, the block decks, the logic bench and flow parsers and the d_cosim link |
+| `make function` | runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
+| `make signoff` | `signoff run signoff/lna.toml` |
+| `make crossings` | runs the crossings configuration and writes doc/crossings.rst |
+| `make spread` | prints the spread of S21 at both bands over the corners of the last lna and crossings runs, and the worst S22 where it is a row |
+| `make logic` | runs the logic testbench of cal_fsm into build/logic |
+| `make flow` | runs the stock OpenROAD flow on cal_fsm into build/flow and times it at both corners |
+| `make model-yield` | builds every-code tables at the five corners and runs the model over 1000 mismatch draws into doc/model_yield.rst |
+| `make linearity-corners` | runs the linearity bench at the five corners into doc/linearity.rst |
+| `make trim-range-40` | runs the trim_range bench on 40 mismatch samples at ss_cold, ff_cold and ff_hot and records the worst figures in doc/model_yield.rst |
+| `make touchstone` | writes build/touchstone/haltrim_lna_CORNER.s2p at the calibrated code, for system simulation |
+| `make plots` | draws the datasheet's curves from a sign-off run (SPEC is its spec folder, RUN its name) |
+| `make layout-png`, `make flow-png` | render the drawn blocks and the routed cal_fsm into doc/ |
+
+`make gmid` writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into
+build/gmid from the kit's models, and `python3 tools/finger_length.py build/gmid`
+prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
+
 ## Sign-off
 
 `signoff` is a tool the project needs. It judges what the project builds and
@@ -116,44 +167,6 @@ configuration after another. It prints the
 spread of S21 over the corners (`tools/spread.py`), signoff/pending and its own
 wall time, and fails on any verdict other than `SIGNOFF PASS` or
 `SIGNOFF OPEN`.
-
-## Fresh machine
-
-The PDK must be in `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts in
-`$FLOW_HOME`, with ngspice 45 (OSDI and d_cosim), OpenVAF, Icarus Verilog,
-KLayout (with its Python module), Magic, Netgen, OpenROAD, Yosys and `signoff`
-on the path. Python needs numpy, pytest and matplotlib, which are installed with
-pip into a virtual environment in build/venv, because the system's python3 may
-be externally managed and refuse pip. The environment sees the system's site
-packages, where KLayout's module is found, and its bin must come first on the
-path so that the tests and the benches' `python3` are its own. `.ci/run` does
-all of this, and installs Debian's python3-venv first where the venv module is
-missing. By hand it is `python3 -m venv --system-site-packages build/venv` and
-`build/venv/bin/python3 -m pip install numpy pytest matplotlib`, with
-build/venv/bin put first on PATH. `make clean` removes the environment with the
-rest of build/.
-
-| Command | What it does |
-|---|---|
-| `make` | builds the logic for d_cosim, the gm/ID tables and the Verilog-A model |
-| `make layout` | draws bias_dac, replica and comparator with the kit's PCells into build/gds/ |
-| `make rules` | runs the project's own LU.b and wide-metal spacing scripts on every GDS in build/gds/ |
-| `make test` | runs the tests of the reductions, the model, the rule scripts, the block decks, the logic bench and flow parsers and the d_cosim link |
-| `make function` | runs the function bench at tt: power-up, calibration with cal_fsm in d_cosim, then concurrent tones |
-| `make signoff` | `signoff run signoff/lna.toml` |
-| `make crossings` | runs the crossings configuration and writes doc/crossings.rst |
-| `make spread` | prints the spread of S21 at both bands over the corners of the last lna and crossings runs, and the worst S22 where it is a row |
-| `make logic` | runs the logic testbench of cal_fsm into build/logic |
-| `make flow` | runs the stock OpenROAD flow on cal_fsm into build/flow and times it at both corners |
-| `make model-yield` | builds every-code tables at the five corners and runs the model over 1000 mismatch draws into doc/model_yield.rst |
-| `make linearity-corners` | runs the linearity bench at the five corners into doc/linearity.rst |
-| `make touchstone` | writes build/touchstone/haltrim_lna_CORNER.s2p at the calibrated code, for system simulation |
-| `make plots` | draws the datasheet's curves from a sign-off run (SPEC is its spec folder, RUN its name) |
-| `make layout-png`, `make flow-png` | render the drawn blocks and the routed cal_fsm into doc/ |
-
-`make gmid` writes the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos into
-build/gmid from the kit's models, and `python3 tools/finger_length.py build/gmid`
-prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 
 ## Blocks
 
