@@ -136,6 +136,22 @@ $(CORNERS:%=model-yield-%): model-yield-%:
 	HALTRIM_MODEL_CODES=all signoff sim -j 1 $(CONFIG) model --corner $* --out build/model_yield/$* \
 	  > build/model_yield/$*.log 2>&1
 
+# the trim_range bench on 40 mismatch samples, where CI's rows run 10, at the corners of those
+# rows; its worst figures go into their own section of doc/model_yield.rst
+TRIM_RUN := build/trim_range_40
+TRIM_CORNERS := ss_cold,ff_cold,ff_hot
+TRIM_SAMPLES := 40
+TRIM_SIM := signoff sim $(CONFIG) trim_range --corner $(TRIM_CORNERS) --samples $(TRIM_SAMPLES) -j 2 --out $(TRIM_RUN)/sim
+
+.PHONY: trim-range-40
+
+trim-range-40: $(SIM_INPUTS)
+	mkdir -p $(TRIM_RUN)
+	git describe --always --dirty --abbrev=7 > $(TRIM_RUN)/commit
+	$(TRIM_SIM) > $(TRIM_RUN)/sim.log 2>&1
+	$(PYTHON) -m haltrim.trim_range $(TRIM_RUN)/sim doc/model_yield.rst --corners $(TRIM_CORNERS) \
+	  --samples $(TRIM_SAMPLES) --command "$(TRIM_SIM)" --run "commit $$(cat $(TRIM_RUN)/commit)"
+
 .PHONY: rules
 
 rules: layout venv

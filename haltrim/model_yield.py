@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haltrim import ReductionError
+from haltrim import ReductionError, trim_range
 from haltrim.model import BITS, LABELS, MODEL_TABLE, RATIO, ROOT, TABLE, read_printed, read_table
 from haltrim.sparams import db
 
@@ -458,7 +458,11 @@ def main(argv=None):
     elif samples:
         failed.setdefault("tt", "no tt run to scale the mismatch run against")
 
-    Path(args.output).write_text(document(results, failed, args.run, scaled, mismatch))
+    # the trim range's section comes from its own run and is carried over
+    output = Path(args.output)
+    text = document(results, failed, args.run, scaled, mismatch)
+    kept = trim_range.section_of(output.read_text()) if output.is_file() else None
+    output.write_text(trim_range.place(text, kept) if kept else text)
     for name, group in (("kit sigmas", results), ("scaled", scaled or {})):
         for corner, result in group.items():
             line = summary(result)
