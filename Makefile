@@ -141,6 +141,7 @@ $(CORNERS:%=model-yield-%): model-yield-%:
 TRIM_RUN := build/trim_range_40
 TRIM_CORNERS := ss_cold,ff_cold,ff_hot
 TRIM_SAMPLES := 40
+TRIM_ROW_SAMPLES := 10
 TRIM_SIM := signoff sim $(CONFIG) trim_range --corner $(TRIM_CORNERS) --samples $(TRIM_SAMPLES) -j 2 --out $(TRIM_RUN)/sim
 
 .PHONY: trim-range-40
@@ -150,7 +151,7 @@ trim-range-40: $(SIM_INPUTS)
 	git describe --always --dirty --abbrev=7 > $(TRIM_RUN)/commit
 	$(TRIM_SIM) > $(TRIM_RUN)/sim.log 2>&1
 	$(PYTHON) -m haltrim.trim_range $(TRIM_RUN)/sim doc/model_yield.rst --corners $(TRIM_CORNERS) \
-	  --samples $(TRIM_SAMPLES) --command "$(TRIM_SIM)" --run "commit $$(cat $(TRIM_RUN)/commit)"
+	  --samples $(TRIM_SAMPLES) --first $(TRIM_ROW_SAMPLES) --command "$(TRIM_SIM)" --run "commit $$(cat $(TRIM_RUN)/commit)"
 
 .PHONY: rules
 

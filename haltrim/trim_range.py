@@ -94,20 +94,24 @@ def table_rst(rows):
     return "\n".join(lines + [rule])
 
 
-def section(runs, command, run):
+def section(runs, command, run, first):
     counts = {len(samples) for samples in runs.values()}
     if len(counts) != 1:
         raise ReductionError("the corners hold different numbers of samples")
     count = counts.pop()
-    rows = [["Corner", "Codes", "Worst code margin", "Worst current error"]]
+    if not 0 < first <= count:
+        raise ReductionError(f"the first {first} samples are not within the run's {count}")
+    rows = [["Corner", "Codes", "Worst code margin", "Worst current error", f"Worst of samples 1 to {first}"]]
     for corner, samples in runs.items():
         nearest, largest = worst(samples)
+        nearest_first, largest_first = worst(samples[:first])
         codes = [sample.code for sample in samples]
         rows.append([
             corner,
             f"{min(codes)} to {max(codes)}",
             f"{nearest.margin} codes (sample {nearest.number})",
             f"{largest.error_pct:.2f} % (sample {largest.number})",
+            f"{nearest_first.margin} codes, {largest_first.error_pct:.2f} %",
         ])
     lines = [
         TITLE,
@@ -122,7 +126,8 @@ def section(runs, command, run):
         f"their extractions, on {count} mismatch samples at each corner where a sample can run the trim",
         "out of range. The code margin is the final code's distance from the nearer rail, and the",
         "current error is M1's current against 16 times the iref pin's, absolute. The sign-off rows",
-        "(trim_code_margin and trim_current_error) judge the same figures on the first 10 samples.",
+        f"(trim_code_margin and trim_current_error) judge the same figures on samples 1 to {first},",
+        "whose seeds are the same, so the last column is what they see.",
         "",
         f"The run was ``{command}`` at {run}.",
         "",
@@ -171,6 +176,7 @@ def main(argv=None):
     parser.add_argument("output", help="the .rst file whose section is written")
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--samples", type=int, required=True, help="samples a corner")
+    parser.add_argument("--first", type=int, required=True, help="the samples of the sign-off rows")
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--run", required=True, help="where the run was made, such as a commit")
     args = parser.parse_args(argv)
@@ -180,7 +186,7 @@ def main(argv=None):
         if not output.is_file():
             raise ReductionError(f"{output} is missing")
         runs = read_run(args.folder, args.corners.split(","), args.samples)
-        text = place(output.read_text(), section(runs, args.command, args.run))
+        text = place(output.read_text(), section(runs, args.command, args.run, args.first))
     except ReductionError as error:
         print(f"haltrim.{BENCH}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -45,11 +46,11 @@ def test_known_worst_per_corner(tmp_path):
     assert (nearest.number, nearest.margin) == (3, 9)
     assert (largest.number, largest.error_pct) == (1, pytest.approx(3.23))
 
-    text = section(runs, COMMAND, "commit abc1234")
-    assert "ss_cold  38 to 45  18 codes (sample 2)" in text
-    assert "6.21 % (sample 3)" in text
-    assert "ff_hot   9 to 20   9 codes (sample 3)" in text
-    assert "3.23 % (sample 1)" in text
+    text = section(runs, COMMAND, "commit abc1234", 2)
+    rows = {line.split()[0]: re.split(r"\s{2,}", line) for line in text.splitlines() if line.startswith(("ss_", "ff_"))}
+    assert rows["ss_cold"] == ["ss_cold", "38 to 45", "18 codes (sample 2)", "6.21 % (sample 3)", "18 codes, 2.50 %"]
+    assert rows["ff_hot"] == ["ff_hot", "9 to 20", "9 codes (sample 3)", "3.23 % (sample 1)", "12 codes, 3.23 %"]
+    assert "Worst of samples 1 to 2" in text
     assert f"``{COMMAND}`` at commit abc1234" in text
     assert "on 3 mismatch samples" in text
 
@@ -61,6 +62,12 @@ def test_worst_in_either_order(tmp_path, order):
     nearest, largest = worst(read_run(tmp_path, ["ff_cold"], 3)["ff_cold"])
     assert nearest.margin == 5 and nearest.code == 58
     assert largest.error_pct == pytest.approx(4.75) and largest.code == 50
+
+
+def test_more_row_samples_than_the_run_fails(tmp_path):
+    write_run(tmp_path, {"ss_cold": [(38, 25, 0.8), (40, 23, 1.0)]})
+    with pytest.raises(ReductionError, match="first 3 samples"):
+        section(read_run(tmp_path, ["ss_cold"], 2), COMMAND, "commit abc1234", 3)
 
 
 def test_a_missing_sample_fails(tmp_path):
@@ -106,14 +113,14 @@ def test_a_figure_left_out_or_printed_twice_fails(tmp_path):
 def test_section_goes_ahead_of_the_random_terms_and_is_replaced(tmp_path):
     page = (CASES / "page.rst").read_text()
     write_run(tmp_path, {"ss_cold": [(38, 25, 0.81)]})
-    first = section(read_run(tmp_path, ["ss_cold"], 1), COMMAND, "commit abc1234")
+    first = section(read_run(tmp_path, ["ss_cold"], 1), COMMAND, "commit abc1234", 1)
     text = place(page, first)
     assert text.index("Results") < text.index(TITLE) < text.index("Random terms")
     assert section_of(text) == first
     assert text.replace(first + "\n", "") == page
 
     write_run(tmp_path, {"ss_cold": [(44, 19, 3.5)]})
-    second = section(read_run(tmp_path, ["ss_cold"], 1), COMMAND, "commit def5678")
+    second = section(read_run(tmp_path, ["ss_cold"], 1), COMMAND, "commit def5678", 1)
     again = place(text, second)
     assert section_of(again) == second
     assert again.count(TITLE) == 1
@@ -124,7 +131,7 @@ def test_main_writes_the_section(tmp_path, capsys):
     write_run(tmp_path / "run", {"ss_cold": [(38, 25, 0.81), (45, 18, 2.5)]})
     output = tmp_path / "page.rst"
     output.write_text((CASES / "page.rst").read_text())
-    assert main([str(tmp_path / "run"), str(output), "--corners", "ss_cold", "--samples", "2",
+    assert main([str(tmp_path / "run"), str(output), "--corners", "ss_cold", "--samples", "2", "--first", "1",
                  "--command", COMMAND, "--run", "commit abc1234"]) == 0
     assert "18 codes (sample 2)" in section_of(output.read_text())
     assert "least code margin 18 (sample 2), largest current error 2.50 % (sample 2)" in capsys.readouterr().out
@@ -135,7 +142,7 @@ def test_main_fails_and_leaves_the_page_on_a_missing_sample(tmp_path, capsys):
     output = tmp_path / "page.rst"
     page = (CASES / "page.rst").read_text()
     output.write_text(page)
-    assert main([str(tmp_path / "run"), str(output), "--corners", "ss_cold", "--samples", "2",
+    assert main([str(tmp_path / "run"), str(output), "--corners", "ss_cold", "--samples", "2", "--first", "1",
                  "--command", COMMAND, "--run", "commit abc1234"]) == 1
     assert output.read_text() == page
     assert "ss_cold_sample_2" in capsys.readouterr().err
@@ -144,13 +151,13 @@ def test_main_fails_and_leaves_the_page_on_a_missing_sample(tmp_path, capsys):
 def test_main_fails_without_the_page(tmp_path):
     write_run(tmp_path / "run", {"ss_cold": [(38, 25, 0.81)]})
     assert main([str(tmp_path / "run"), str(tmp_path / "absent.rst"), "--corners", "ss_cold", "--samples", "1",
-                 "--command", COMMAND, "--run", "commit abc1234"]) == 1
+                 "--first", "1", "--command", COMMAND, "--run", "commit abc1234"]) == 1
 
 
 @pytest.mark.skipif(not (PDK / "ihp-sg13g2").is_dir(), reason="needs the kit")
 def test_the_yield_page_keeps_the_section(tmp_path):
     write_run(tmp_path / "run", {"ss_cold": [(38, 25, 0.81)]})
-    kept = section(read_run(tmp_path / "run", ["ss_cold"], 1), COMMAND, "commit abc1234")
+    kept = section(read_run(tmp_path / "run", ["ss_cold"], 1), COMMAND, "commit abc1234", 1)
     output = tmp_path / "model_yield.rst"
     output.write_text(place((CASES / "page.rst").read_text(), kept))
 
