@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, again later from the
 plan and the specification alone, and once more after the first circuit (V1 to
-V6, DR8 to DR11) and after the signed-off circuit (P1 to P8, DR12 to DR16). T1 was found by the model bench's own table check. Each finding below names the case that
+V6, DR8 to DR11) and after the signed-off circuit (P1 to P8, DR12 to DR16). P12 and N1 come from the review of the core in its application circuit. T1 was found by the model bench's own table check. Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -318,6 +318,34 @@ entry says otherwise.
      - The base cell and the LSB were sized for 4 sigma of that spread at
        every corner and crossing.
      - trim range rows; the design note on the DAC's trim range
+   * - P12
+     - The trim-range rows run 10 mismatch samples. Over 40 samples the
+       review of commit 5c53eee found a worst current error of 6.21 percent
+       at ff_hot, against 3.23 percent over the rows' 10.
+     - low
+     - ``make trim-range-40`` runs the trim_range bench on 40 samples at
+       ss_cold, ff_cold and ff_hot and records each corner's worst code
+       margin and current error, beside the worst of the rows' 10 samples,
+       in "Calibrated gain over mismatch (model)", section "Trim range over
+       mismatch samples (transistors)". At commit 5c6a201 the worst were 15 codes from a
+       rail (ff_cold) and 6.06 percent (ff_hot), against 18 codes and
+       3.38 percent over the first 10.
+     - ``make trim-range-40`` (outside CI) and its record
+   * - N1
+     - On a fresh clone with an empty HOME, ``make test`` stopped at "No
+       module named pytest" and ``make function`` at "no file
+       build/gds/bias_dac.gds". Only the CI script set the machine up.
+     - medium
+     - The Makefile makes build/venv with numpy, pytest and matplotlib
+       behind a stamp file, runs every Python step in it and puts its bin
+       first on PATH for the reductions that signoff starts. Every target
+       that simulates builds the logic, the drawn blocks and the model
+       first. CI lets the Makefile make the environment, and the README
+       gives the two commands for a fresh machine.
+     - ``make test`` and ``make function`` on a fresh clone with an empty
+       HOME, outside CI (at commit c5683f7 464 tests passed in 129 s, and
+       the function bench at tt met every row in 593 s); CI's
+       ``make test``
 
 The reviewers also worked these cases through the plan and found them sound.
 Each now has a test or run of its own.

@@ -78,12 +78,14 @@ ss_cold, ff_cold and ff_hot (18 codes or more from either rail, 3.38 percent
 worst current error), K cold at 1.2 and 1.32 V (1.29 at least) and the drift
 after calibration (10.63 dB at least). The model's 1000-draw yield run is
 recorded in doc/model_yield.rst and the linearity over the corners in
-doc/linearity.rst. Not reached are the architecture's aims of 11 dB of S21 at
-both centres (best 10.997 and 10.25 dB), 10 dB over the whole lower band
-(9.13 dB at ss_hot) and a lower band centred on 2.44 GHz with a spread of 4 dB
-over the corners (5.97 dB). The datasheet gives the reasons, and
-signoff/pending lists them. The same CI run took 27 minutes on 8 cores,
-inside CI's aim of 30.
+doc/linearity.rst. Beside the yield run stands the trim range over 40 mismatch
+samples (`make trim-range-40` at commit 5c6a201), at worst 15 codes from the
+nearer rail (ff_cold) and a current error of 6.06 percent (ff_hot). Not reached
+are the architecture's aims of 11 dB of S21 at both centres (best 10.997 and
+10.25 dB), 10 dB over the whole lower band (9.13 dB at ss_hot) and a lower
+band centred on 2.44 GHz with a spread of 4 dB over the corners (5.97 dB). The
+datasheet gives the reasons, and signoff/pending lists them. The same CI run
+took 27 minutes on 8 cores, inside CI's aim of 30.
 
 ## Fresh machine
 
