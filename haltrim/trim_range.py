@@ -3,6 +3,7 @@ import math
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from haltrim import ReductionError
 
@@ -14,12 +15,11 @@ FIGURE_LINE = re.compile(r"^(code|code_margin|i_error_pct) = (\S+)\s*$")
 HEADING_RULE = re.compile(r"^([=\-~^])\1+$")
 
 
-class Sample:
-    def __init__(self, number, code, margin, error_pct):
-        self.number = number
-        self.code = code
-        self.margin = margin
-        self.error_pct = error_pct
+class Sample(NamedTuple):
+    number: int
+    code: int
+    margin: int
+    error_pct: float
 
 
 # one sample's log
