@@ -131,7 +131,7 @@ model-yield: $(SIM_INPUTS)
 	  --mismatch-codes $(MISMATCH_CODES) --mismatch-source "$(MISMATCH_SOURCE)" \
 	  --run "commit $$(git rev-parse --short HEAD)"
 
-$(CORNERS:%=model-yield-%): model-yield-%:
+$(CORNERS:%=model-yield-%): model-yield-%: $(SIM_INPUTS)
 	mkdir -p build/model_yield
 	HALTRIM_MODEL_CODES=all signoff sim -j 1 $(CONFIG) model --corner $* --out build/model_yield/$* \
 	  > build/model_yield/$*.log 2>&1
