@@ -8,7 +8,8 @@ module cal_fsm #(
   output logic       half,
   output logic       cal_en,
   output logic       strobe,
-  output logic       done
+  output logic       done,
+  output logic       bypass
 );
 
   localparam int COUNT_BITS = $clog2(WAIT + 2);
@@ -46,6 +47,7 @@ module cal_fsm #(
       cal_en   <= 1'b1;
       strobe   <= 1'b0;
       done     <= 1'b0;
+      bypass   <= 1'b1;
     end else begin
       case (state)
         START: begin
@@ -66,6 +68,9 @@ module cal_fsm #(
           strobe <= 1'b0;
           count  <= '0;
           if (cmp) code[position] <= 1'b0;
+          // rb's bypass opens as bit 1's trial is set, so that the last two
+          // bits settle through rb and the trim includes its dc drop
+          if (position == 3'd2) bypass <= 1'b0;
           if (position == 3'd0) begin
             state <= FINISH;
           end else begin

@@ -2,7 +2,7 @@
 
 module cal_fsm_cosim (
   input  logic [2:0] din,
-  output logic [9:0] dout
+  output logic [10:0] dout
 );
 
   wire        clk_line;
@@ -16,6 +16,7 @@ module cal_fsm_cosim (
   logic       cal_en;
   logic       strobe;
   logic       done;
+  logic       bypass;
 
   assign {clk_line, rst_line, cmp_line} = din;
 
@@ -36,9 +37,10 @@ module cal_fsm_cosim (
     .half   (half),
     .cal_en (cal_en),
     .strobe (strobe),
-    .done   (done)
+    .done   (done),
+    .bypass (bypass)
   );
 
-  assign dout = {done, strobe, cal_en, half, code};
+  assign dout = {bypass, done, strobe, cal_en, half, code};
 
 endmodule

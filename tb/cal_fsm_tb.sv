@@ -12,6 +12,7 @@ module cal_fsm_tb;
   localparam int  HOLD_CYCLES = 8;
   localparam int  BITS        = 6;
   localparam int  PRINT_LIMIT = 50;
+  localparam int  OPEN_AFTER  = 4;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
@@ -22,6 +23,7 @@ module cal_fsm_tb;
   logic       cal_en;
   logic       strobe;
   logic       done;
+  logic       bypass;
 
   int failures        = 0;
   int unknown_outputs = 0;
@@ -38,7 +40,8 @@ module cal_fsm_tb;
     .half   (half),
     .cal_en (cal_en),
     .strobe (strobe),
-    .done   (done)
+    .done   (done),
+    .bypass (bypass)
   );
 
   calibration_model #(
@@ -68,11 +71,11 @@ module cal_fsm_tb;
   // icarus 13 gives $isunknown of a concatenation as 1 whatever its bits, so
   // x and z are found by reduction
   task automatic check_known(string moment);
-    if (armed && (^{code, half, cal_en, strobe, done} === 1'bx)) begin
+    if (armed && (^{code, half, cal_en, strobe, done, bypass} === 1'bx)) begin
       unknown_outputs++;
       if (unknown_outputs <= PRINT_LIMIT)
-        $display("unknown output at %0.1f ns (%s): code %b half %b cal_en %b strobe %b done %b",
-                 $realtime, moment, code, half, cal_en, strobe, done);
+        $display("unknown output at %0.1f ns (%s): code %b half %b cal_en %b strobe %b done %b bypass %b",
+                 $realtime, moment, code, half, cal_en, strobe, done, bypass);
       else if (unknown_outputs == PRINT_LIMIT + 1)
         $display("further unknown outputs are counted and not printed");
     end
@@ -83,7 +86,7 @@ module cal_fsm_tb;
     check_known(clk ? "rising clock edge" : "falling clock edge");
   end
 
-  always @(code or half or cal_en or strobe or done) check_known("output change");
+  always @(code or half or cal_en or strobe or done or bypass) check_known("output change");
 
   // checks
   function automatic int ideal_code(real target_ma);
@@ -93,15 +96,22 @@ module cal_fsm_tb;
     return int'($floor(steps));
   endfunction
 
+  // lowest set bit of the code, the bit on trial during the search
+  function automatic int trial_bit(logic [5:0] value);
+    for (int bit_index = 0; bit_index < BITS; bit_index++)
+      if (value[bit_index] === 1'b1) return bit_index;
+    return -1;
+  endfunction
+
   task automatic fail(string label, string message);
     failures++;
     $display("failure: %s: %s", label, message);
   endtask
 
   task automatic check_reset_state(string label, string moment);
-    if (code !== 6'b100000 || half !== 1'b0 || cal_en !== 1'b1 || strobe !== 1'b0 || done !== 1'b0)
-      fail(label, $sformatf("%s: code %b half %b cal_en %b strobe %b done %b, not code 100000 half 0 cal_en 1 strobe 0 done 0",
-                            moment, code, half, cal_en, strobe, done));
+    if (code !== 6'b100000 || half !== 1'b0 || cal_en !== 1'b1 || strobe !== 1'b0 || done !== 1'b0 || bypass !== 1'b1)
+      fail(label, $sformatf("%s: code %b half %b cal_en %b strobe %b done %b bypass %b, not code 100000 half 0 cal_en 1 strobe 0 done 0 bypass 1",
+                            moment, code, half, cal_en, strobe, done, bypass));
   endtask
 
   // rst_n moves this far after a rising clock edge, never on one
@@ -147,6 +157,7 @@ module cal_fsm_tb;
     int         edges   = 0;
     int         strobes = 0;
     bit         strobe_before = 1'b0;
+    bit         bypass_expected;
     logic [5:0] final_code;
     int         ideal = ideal_code(target_ma);
 
@@ -165,6 +176,14 @@ module cal_fsm_tb;
       strobe_before = strobe === 1'b1;
       if (done !== 1'b1 && (half !== 1'b0 || cal_en !== 1'b1))
         fail(label, $sformatf("half %b cal_en %b during the search at edge %0d", half, cal_en, edges));
+
+      // rb's bypass closed up to the comparison of bit 2, open from bit 1's trial on
+      if (done !== 1'b1) begin
+        bypass_expected = strobes < OPEN_AFTER || (strobes == OPEN_AFTER && strobe === 1'b1);
+        if (bypass !== bypass_expected)
+          fail(label, $sformatf("bypass %b with the trial of bit %0d at edge %0d, not %b",
+                                bypass, trial_bit(code), edges, bypass_expected));
+      end
     end
 
     if (done !== 1'b1) begin
@@ -183,16 +202,16 @@ module cal_fsm_tb;
     final_code = code;
     if ((^final_code === 1'bx) || (final_code > ideal + 1) || (final_code + 1 < ideal))
       fail(label, $sformatf("final code %0d, ideal %0d", final_code, ideal));
-    if (half !== 1'b1 || cal_en !== 1'b0 || strobe !== 1'b0)
-      fail(label, $sformatf("half %b cal_en %b strobe %b at done, not 1 0 0", half, cal_en, strobe));
+    if (half !== 1'b1 || cal_en !== 1'b0 || strobe !== 1'b0 || bypass !== 1'b0)
+      fail(label, $sformatf("half %b cal_en %b strobe %b bypass %b at done, not 1 0 0 0", half, cal_en, strobe, bypass));
 
     // held afterwards
     repeat (HOLD_CYCLES) begin
       @(posedge clk);
       #1;
-      if (code !== final_code || half !== 1'b1 || cal_en !== 1'b0 || strobe !== 1'b0 || done !== 1'b1) begin
-        fail(label, $sformatf("after done: code %b half %b cal_en %b strobe %b done %b, not held",
-                              code, half, cal_en, strobe, done));
+      if (code !== final_code || half !== 1'b1 || cal_en !== 1'b0 || strobe !== 1'b0 || done !== 1'b1 || bypass !== 1'b0) begin
+        fail(label, $sformatf("after done: code %b half %b cal_en %b strobe %b done %b bypass %b, not held",
+                              code, half, cal_en, strobe, done, bypass));
         break;
       end
     end

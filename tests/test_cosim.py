@@ -17,8 +17,8 @@ KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SOURCES = ["rtl/cal_fsm_cosim.sv", "rtl/cal_fsm.sv"]
 
 COLUMNS = ["time", "clk", "rst_n", "cmp", "code5", "code4", "code3", "code2",
-           "code1", "code0", "half", "cal_en", "strobe", "done"]
-OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "half", "cal_en", "strobe", "done"]
+           "code1", "code0", "half", "cal_en", "strobe", "done", "bypass"]
+OUTPUTS = ["code5", "code4", "code3", "code2", "code1", "code0", "half", "cal_en", "strobe", "done", "bypass"]
 RAMP_COLUMNS = ["time", "vdd"] + OUTPUTS
 CODE_BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 CAL_CYCLES = 33
@@ -233,6 +233,7 @@ def test_reset_state(calibration):
         assert level_at(waves, "cal_en", moment, vdd)
         assert not level_at(waves, "strobe", moment, vdd)
         assert not level_at(waves, "done", moment, vdd)
+        assert level_at(waves, "bypass", moment, vdd)
 
 
 def test_half_and_cal_en(calibration):
@@ -266,6 +267,21 @@ def test_strobe_pulses(calibration):
     assert (done - falls[-1]) / period == pytest.approx(1, abs=0.05)
 
 
+def test_bypass_opens_with_the_trial_of_bit_1(calibration):
+    _, waves = calibration
+    vdd, period, release, first_edge, done = timing(waves)
+    t = waves["time"]
+    falls = crossings(t, waves["bypass"], vdd / 2, False)
+    rises = crossings(t, waves["bypass"], vdd / 2, True)
+    assert len(falls) == 1
+    assert np.all(rises < release)
+    # the edge after the fourth strobe, which sets bit 1's trial
+    assert (falls[0] - first_edge) / period == pytest.approx(6 + 5 * 3 + 1, abs=0.05)
+    assert np.all(waves["bypass"][(t > release) & (t < falls[0] - 2e-9)] > vdd / 2)
+    assert np.all(waves["bypass"][t > falls[0] + 2e-9] < vdd / 2)
+    assert done > falls[0]
+
+
 def test_outputs_follow_the_ramping_rail(root, tmp_path):
     write_deck(tmp_path, root, None, RAMP_DECK)
     waves = run_ngspice(tmp_path, "cosim_ramp.dat", RAMP_COLUMNS)
@@ -273,10 +289,10 @@ def test_outputs_follow_the_ramping_rail(root, tmp_path):
     for name in OUTPUTS:
         assert np.max(waves[name] - rail) < 5e-3, f"{name} exceeds the rail"
 
-    # the reset state holds code5 and cal_en high, at the rail once it has ramped
+    # the reset state holds code5, cal_en and bypass high, at the rail once it has ramped
     end = waves["time"] > 0.6e-6
     for name in OUTPUTS:
-        expected = rail[end] if name in ("code5", "cal_en") else 0 * rail[end]
+        expected = rail[end] if name in ("code5", "cal_en", "bypass") else 0 * rail[end]
         assert waves[name][end] == pytest.approx(expected, abs=5e-3), name
 
 

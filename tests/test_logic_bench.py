@@ -67,13 +67,28 @@ def test_slow_search_fails(tmp_path):
     assert "done 46 cycles after reset release, limit 40" in result.stdout
 
 
-@pytest.mark.parametrize("line", ["      strobe   <= 1'b0;\n", "      done     <= 1'b0;\n"])
+@pytest.mark.parametrize("line", ["      strobe   <= 1'b0;\n", "      done     <= 1'b0;\n",
+                                  "      bypass   <= 1'b1;\n"])
 def test_output_without_reset_is_unknown(tmp_path, line):
     copy = edited_rtl(tmp_path / "copy", line, "")
     result, figures = run(tmp_path / "run", "--rtl", str(copy))
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["unknown_outputs"] > 0
     assert "unknown output at 150.0 ns (rising clock edge)" in result.stdout
+
+
+# the bypass opened a bit early, a bit late, or never
+@pytest.mark.parametrize("position, message", [
+    ("3'd3", "bypass 0 with the trial of bit 2 at edge 18, not 1"),
+    ("3'd1", "bypass 1 with the trial of bit 1 at edge 23, not 0"),
+    ("3'd7", "bypass 1 at done, not 1 0 0 0"),
+])
+def test_bypass_out_of_turn_fails(tmp_path, position, message):
+    copy = edited_rtl(tmp_path / "copy", "position == 3'd2) bypass", f"position == {position}) bypass")
+    result, figures = run(tmp_path / "run", "--rtl", str(copy))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["failures"] > 0
+    assert message in result.stdout
 
 
 def test_missing_rtl_fails(tmp_path):

@@ -14,7 +14,7 @@ vreset rst_n 0 0
 vcompare cmp 0 0
 
 .include $ROOT/benches/include/cal_fsm_xspice.inc
-xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd 0 cal_fsm_xspice
+xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done bypass vdd 0 cal_fsm_xspice
 
 * the top level's input buffers as loads
 xl5 l5 code5 vdd 0 sg13g2_buf_1
@@ -26,12 +26,13 @@ xl0 l0 code0 vdd 0 sg13g2_buf_1
 xlh lh half vdd 0 sg13g2_buf_1
 xle le cal_en vdd 0 sg13g2_buf_1
 xls ls strobe vdd 0 sg13g2_buf_1
+xlb lb bypass vdd 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 0.8u
-wrdata cosim_ramp.dat v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(cal_en) v(strobe) v(done)
+wrdata cosim_ramp.dat v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(cal_en) v(strobe) v(done) v(bypass)
 .endc
 
 .end

@@ -18,13 +18,13 @@ vreset rst_n 0 PWL(0 0 230n 0 231n {vdd})
 bcompare cmp 0 V = (32*(v(code5) > {vdd/2}) + 16*(v(code4) > {vdd/2}) + 8*(v(code3) > {vdd/2}) + 4*(v(code2) > {vdd/2}) + 2*(v(code1) > {vdd/2}) + (v(code0) > {vdd/2}) > {target}) ? {vdd} : 0
 
 .include $ROOT/benches/include/cal_fsm_xspice.inc
-xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd 0 cal_fsm_xspice
+xlogic clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done bypass vdd 0 cal_fsm_xspice
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 3.8u
-wrdata cosim_sar.dat v(clk) v(rst_n) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(cal_en) v(strobe) v(done)
+wrdata cosim_sar.dat v(clk) v(rst_n) v(cmp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(cal_en) v(strobe) v(done) v(bypass)
 
 * a core that failed to load leaves every output low
 if vecmax(v(done)) < 0.5 * vecmax(v(vdd))
