@@ -26,9 +26,9 @@ rrst rst_s rst_r 1k
 xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
 
 * logic
-xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd_bench 0 cal_fsm_xspice
+xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done bypass vdd_bench 0 cal_fsm_xspice
 
-xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe bypass cmp haltrim_lna
 
 * quiet source
 rsrc rfin 0 50

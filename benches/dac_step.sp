@@ -20,7 +20,10 @@ vb1 b1_n 0 {vdd}
 vb0 b0_n 0 {vdd}
 vhalf half_n 0 {vdd}
 
-xdac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd 0 bias_dac
+* rb's bypass open
+vbypass bypass_n 0 {vdd}
+
+xdac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n bypass_n vdd 0 bias_dac
 
 .control
 * every run's plot is dropped at once, so the loop's vectors live in const

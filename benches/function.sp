@@ -27,9 +27,9 @@ rrst rst_s rst_r 1k
 xbrst rst_n rst_r vdd_bench 0 sg13g2_buf_1
 
 * logic
-xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done vdd_bench 0 cal_fsm_xspice
+xfsm clk rst_n cmp code5 code4 code3 code2 code1 code0 half cal_en strobe done bypass vdd_bench 0 cal_fsm_xspice
 
-xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe bypass cmp haltrim_lna
 
 * tones at 2.44 and 5.2 ghz and one at the notch, -30 dbm each; read over 20 to 45 ns
 * after they start, 25 ns holding whole periods of all three (61, 130 and 88)
@@ -44,7 +44,7 @@ rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(strobe) v(xtop.vg1) v(rfout) v(src)
+save v(vdd) v(vdd_rf) i(vddrf) i(vdd) i(vmiref) v(iref) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(strobe) v(xtop.vg1) v(xtop.xdac.vb) v(rfout) v(src)
 tran 1n 4.845u 0 1n
 let i_m1 = -i(vddrf)
 let i_vdd = -i(vdd)
@@ -61,9 +61,10 @@ let code1 = v(code1)
 let code0 = v(code0)
 let strobe = v(strobe)
 let vg1 = v(xtop.vg1)
+let vb = v(xtop.xdac.vb)
 let out = v(rfout)
 let src = v(src)
-wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0 strobe vg1
+wrdata cal.dat i_m1 i_vdd v_vdd v_vdd_rf done iref_pin i_iref code5 code4 code3 code2 code1 code0 strobe vg1 vb
 wrdata rf.dat out src
 .endc
 .end

@@ -1,5 +1,5 @@
 * 6-bit pmos current dac into a diode replica of m1
-.subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss
+.subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n bypass_n vdd vss
 
 * cells mirror the comparator's reference diode, 422 um x 1 um in fingers of 10.55 um
 * one 4 um finger is the lsb, 1.0 % of iref, so that every corner's need with 4 sigma of
@@ -40,4 +40,9 @@ xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode
 * rb also charges the 7.6 pF input dc block through lg and l1, which are short at dc,
 * so vg1 settles with about 92 ns at tt and 144 ns at ss_cold
 xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias
+
+* rb's bypass during the search, closed with bypass_n low
+* a pmos in its own well at vb has no body effect and no junction bias, where an nmos from vdd
+* has too little gate drive with vg1 at 0.6 to 0.7 v at ss_cold
+xbp vg1 bypass_n vb vb sg13_lv_pmos w=2u l=0.13u ng=1 ; ron at most 5 kohm at every corner
 .ends bias_dac

@@ -1,4 +1,5 @@
-* the top level with its logic held by dc sources, set by the parameters c5 to c0, hf and en
+* the top level with its logic held by dc sources, set by the parameters c5 to c0, hf and en,
+* and rb's bypass held open by vbp, which a bench may alter
 
 * supplies through the application circuit
 vddrf vdd_rf_source 0 {vdd}
@@ -14,6 +15,7 @@ vc1 s1 0 {vdd*c1}
 vc0 s0 0 {vdd*c0}
 vhf shf 0 {vdd*hf}
 ven sen 0 {vdd*en}
+vbp sbp 0 0
 rc5 s5 code5 1k
 rc4 s4 code4 1k
 rc3 s3 code3 1k
@@ -22,6 +24,7 @@ rc1 s1 code1 1k
 rc0 s0 code0 1k
 rhf shf half 1k
 ren sen cal_en 1k
+rbp sbp bypass 1k
 rst strobe 0 1k
 
 * reference sink, 500 ua through the mirror
@@ -30,5 +33,5 @@ vmiref iref sink_out 0
 iiref 0 iref_in 500u
 xsink sink_out iref_in 0 iref_sink
 
-xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe cmp haltrim_lna
+xtop vdd_rf vdd vss vss_ls rfin rfout iref code5 code4 code3 code2 code1 code0 half cal_en strobe bypass cmp haltrim_lna
 xbcmp cmp_load cmp vdd 0 sg13g2_buf_1

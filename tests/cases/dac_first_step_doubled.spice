@@ -1,5 +1,5 @@
 * bias_dac stand-in as dac_ideal.spice, with the step from code 0 to 1 doubled
-.subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n vdd vss
+.subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n bypass_n vdd vss
 bcode code vss v = (v(b5_n) < 0.5*v(vdd) ? 32 : 0) + (v(b4_n) < 0.5*v(vdd) ? 16 : 0)
 + + (v(b3_n) < 0.5*v(vdd) ? 8 : 0) + (v(b2_n) < 0.5*v(vdd) ? 4 : 0)
 + + (v(b1_n) < 0.5*v(vdd) ? 2 : 0) + (v(b0_n) < 0.5*v(vdd) ? 1 : 0)
