@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from haltrim import ReductionError
@@ -13,6 +15,10 @@ GUARD = 2e-9
 # a window that moves less than this fraction of half an LSB is settled as far as the record shows
 FLOOR = 0.01
 
+# ngspice leaves about 9 uV of solver noise on VG1 once it barely moves, so a step between two
+# samples tells nothing below twice that
+NOISE = 20e-6
+
 
 def rising_edges(time, value, after):
     """Every instant after `after` at which value rises through zero."""
@@ -26,17 +32,27 @@ def rising_edges(time, value, after):
 
 def remaining_error(first, second, third, floor=0.0):
     """Distance of the third of three equally spaced samples of a single-pole settling from its
-    final value, by extrapolation of the geometric decay of the two steps between them."""
+    final value, by extrapolation of the geometric decay of the two steps between them.
+
+    Returns the signed estimate and a bound on its size that is never below floor, since the record
+    cannot tell a smaller error. A window whose steps lie within floor, or whose last step does
+    after a decay, is settled to within floor and has an estimate of zero.
+    """
+    if not all(math.isfinite(sample) for sample in (first, second, third)):
+        raise ReductionError(f"samples {first}, {second} and {third} are not all finite")
     early, late = second - first, third - second
     if max(abs(early), abs(late)) <= floor:
-        return late
-    if early == 0:
-        raise ReductionError(f"the waveform moves by {late:.3g} after a step of zero, which no decay does")
-    ratio = late / early
-    if not 0 < ratio < 1:
-        raise ReductionError(
-            f"steps of {early:.3g} and {late:.3g} over the window are no decay (ratio {ratio:.3g})")
-    return late * ratio / (ratio - 1)
+        return 0.0, floor
+    ratio = late / early if early != 0 else math.inf
+    if 0 < ratio < 1:
+        estimate = late * ratio / (ratio - 1)
+        return estimate, max(abs(estimate), floor)
+
+    # a decay whose last step is lost in the noise
+    if abs(late) <= floor:
+        return 0.0, floor
+    raise ReductionError(
+        f"steps of {early:.3g} and {late:.3g} over the window are no decay (ratio {ratio:.3g})")
 
 
 def _levels_hold(time, levels, supply, start, stop):
@@ -102,12 +118,12 @@ def trial_settling(time, strobe, vg1, bits, supply, release, period):
     codes = [trial["code"] for trial in trials]
     rough = _lsb_slopes(codes, [trial["samples"][2] for trial in trials]) / 2
     for trial, half_lsb in zip(trials, rough):
-        trial["remaining"] = remaining_error(*trial["samples"], FLOOR * half_lsb)
+        trial["remaining"], trial["bound"] = remaining_error(*trial["samples"], max(FLOOR * half_lsb, NOISE))
         trial["settled"] = trial["samples"][2] - trial["remaining"]
 
     for trial, slope in zip(trials, _lsb_slopes(codes, [trial["settled"] for trial in trials])):
         trial["half_lsb"] = slope / 2
-        trial["error_half_lsb"] = abs(trial["remaining"]) / trial["half_lsb"]
+        trial["error_half_lsb"] = trial["bound"] / trial["half_lsb"]
     return trials
 
 
