@@ -30,7 +30,9 @@ def _context(prefix):
         raise ReductionError(f"{prefix}: {error}") from None
 
 
-def calibration_figures(folder, release, period, until=None):
+def calibration_figures(folder, release, period, until=None, drop=False):
+    """Figures of the power-up calibration; with drop, also VG1 - VB in the final state, from a
+    record that holds vg1 and vb."""
     record = wrdata.read(Path(folder) / "cal.dat", scale="time")
     table = record
     if until is not None:
@@ -77,7 +79,7 @@ def calibration_figures(folder, release, period, until=None):
     # the pin over the whole record, the supply ramp and the part past --until included
     lowest = float(record.real("iref_pin").min())
 
-    return {
+    figures = {
         "settle_cycles": whole_cycles(settled - release, period),
         "i_error_pct": 100 * abs(abs(final) / target - 1),
         "precal_error_pct": 100 * abs(precal / precal_target - 1),
@@ -86,6 +88,11 @@ def calibration_figures(folder, release, period, until=None):
         "code_margin": min(code, 2 ** CODE_BITS - 1 - code),
         "iref_min_v": lowest,
     }
+    if drop:
+        with _context("cal.dat: vg1 - vb"):
+            difference = table.real("vg1") - table.real("vb")
+            figures["vg1_vb_mv"] = 1e3 * window_mean(time, difference, window_start, time[-1])
+    return figures
 
 
 def vg1_figures(folder, release, period):
@@ -151,7 +158,7 @@ def _calibration(args):
 
 
 def _function(args):
-    figures = calibration_figures(args.dir, args.release, args.period, args.until)
+    figures = calibration_figures(args.dir, args.release, args.period, args.until, drop=True)
     figures.update(vg1_figures(args.dir, args.release, args.period))
     figures.update(gain_figures(args.dir, args.tones_from, args.tones_to, args.f1, args.f2, args.fnotch))
     return figures

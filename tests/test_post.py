@@ -151,7 +151,7 @@ def test_noise(tmp_path):
 RAMP_DIP = ((300, -0.25), (3600, 0.45), (4200, 0.35))
 
 
-def write_cal(folder, dips=RAMP_DIP, done_at=3000, drop=()):
+def write_cal(folder, dips=RAMP_DIP, done_at=3000, drop=(), vb_offset=0.8e-3):
     # 1 ns per sample, supply ramp over the first 500, release at sample 1000
     sample = np.arange(5001)
     after = sample > 1000
@@ -177,6 +177,9 @@ def write_cal(folder, dips=RAMP_DIP, done_at=3000, drop=()):
     # the search for 45, with VG1 settling at 87 ns on 5 mV a code
     search, _ = sar_columns(sample * NS, supply, RELEASE, 45.5, [87 * NS] * 6)
     columns.update(search)
+
+    # vb sits vb_offset below vg1 after calibration, and 5 mV below it before
+    columns["vb"] = search["vg1"] - np.where(sample > 3300, vb_offset, 5e-3)
     for name in drop:
         del columns[name]
     wrdata.write(folder / "cal.dat", columns)
@@ -280,14 +283,32 @@ def test_function(tmp_path, gains):
     write_cal(tmp_path)
     write_rf(tmp_path, gains)
     figures = figures_of(post("function", *cal_args(tmp_path), "--tones-from", "25e-9", "--tones-to", "50e-9"))
-    assert list(figures) == list(CAL_FIGURES) + SETTLE_FIGURES + ["gain_2g44_db", "gain_5g2_db", "gain_min_db",
-                                                                  "notch_rejection_db"]
+    # vg1 - vb comes with the final state, ahead of the settling figures
+    names = [name for name in CAL_FIGURES if name != "vg1_settle_half_lsb"]
+    assert list(figures) == names + ["vg1_vb_mv", "vg1_settle_half_lsb"] + SETTLE_FIGURES + [
+        "gain_2g44_db", "gain_5g2_db", "gain_min_db", "notch_rejection_db"]
+    assert figures["vg1_vb_mv"] == pytest.approx(0.8, abs=1e-9)
     assert figures["vg1_settle_half_lsb"] == pytest.approx(CAL_FIGURES["vg1_settle_half_lsb"], rel=1e-4)
     assert figures["gain_2g44_db"] == pytest.approx(gains[0], abs=0.01)
     assert figures["gain_5g2_db"] == pytest.approx(gains[1], abs=0.01)
     assert figures["gain_min_db"] == pytest.approx(10.0, abs=0.01)
     assert figures["notch_rejection_db"] == pytest.approx(30.0, abs=0.01)
     assert figures["code"] == 45
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -0.4e-3])
+def test_vg1_above_and_below_vb(tmp_path, offset):
+    write_cal(tmp_path, vb_offset=offset)
+    write_rf(tmp_path, (12.0, 10.0, -20.0))
+    figures = figures_of(post("function", *cal_args(tmp_path), "--tones-from", "25e-9", "--tones-to", "50e-9"))
+    assert figures["vg1_vb_mv"] == pytest.approx(offset * 1e3, abs=1e-9)
+
+
+def test_function_without_vb_fails(tmp_path):
+    write_cal(tmp_path, drop=("vb",))
+    write_rf(tmp_path, (12.0, 10.0, -20.0))
+    result = post("function", *cal_args(tmp_path), "--tones-from", "25e-9", "--tones-to", "50e-9")
+    assert_fails(result, "vg1 - vb: .*no vector vb")
 
 
 def test_function_without_rf_record(tmp_path):

@@ -1,0 +1,7 @@
+* bias_dac stand-in as bypass_4k.spice, with no switch
+.subckt bias_dac vg1 iref b5_n b4_n b3_n b2_n b1_n b0_n half_n bypass_n vdd vss
+vdiode top vss 0.7
+rdiode top vb 360
+rb vb vg1 11k
+ileak vg1 vss 150n
+.ends bias_dac
