@@ -43,6 +43,7 @@ xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias
 
 * rb's bypass during the search, closed with bypass_n low
 * a pmos in its own well at vb has no body effect and no junction bias, where an nmos from vdd
-* has too little gate drive with vg1 at 0.6 to 0.7 v at ss_cold
-xbp vg1 bypass_n vb vb sg13_lv_pmos w=2u l=0.13u ng=1 ; ron at most 5 kohm at every corner
+* has too little gate drive with vg1 at 0.6 to 0.7 v at ss_cold. vg1 takes the shared middle
+* diffusion, because the switch's off capacitance on vg1 detunes the input match
+xbp vg1 bypass_n vb vb sg13_lv_pmos w=2u l=0.13u ng=2 ; least width under 5 kohm at every code (4.4 kohm at code 0, ss_cold)
 .ends bias_dac

@@ -11,7 +11,7 @@ DIODE = {"w": "2u", "l": "0.25u", "ng": 1}
 RSIL = {"w": "10u", "l": "0.5u"}
 RB = {"w": "1u", "l": "7.4u"}
 CD = {"w": "50u", "l": "50u"}
-BYPASS = {"w": "2u", "l": "0.13u", "ng": 1}
+BYPASS = {"w": "2u", "l": "0.13u", "ng": 2}
 
 # net, gate port, total width and fingers of each switch, bottom to top
 SWITCHES = [("n5", "b5_n", 38.4, 6), ("n4", "b4_n", 19.2, 3), ("n3", "b3_n", 9.6, 2), ("n2", "b2_n", 4.8, 1),
@@ -57,7 +57,7 @@ PTAP_Y = -4.4
 VSS_BUS = (-4.6, -3.4)
 CAP_X, CAP_Y = VB_RIGHT[1] + 3.6, 0.0
 RB_X, RB_Y = VB_RIGHT[1] + 0.9, 9.8
-BYPASS_X, BYPASS_Y = RB_X, RB_Y - 4.1
+BYPASS_X, BYPASS_Y = RB_X, RB_Y - 3.3
 
 block = Block("bias_dac")
 
@@ -311,36 +311,35 @@ block.place("rhigh", RB_X, RB_Y, **RB)
 block.rect("Metal1", VB_RIGHT[0], RB_Y + 7.55, RB_X + 0.98, RB_Y + 7.81)
 block.cuts("Via1", VB_RIGHT[0], RB_Y + 7.5, VB_RIGHT[1], RB_Y + 7.86, enclosure=(0.05, 0.05))
 
-# rb's bypass below rb, in a well of its own tied to vb
+# rb's bypass below rb, in a well of its own tied to vb, with vg1 on the shared middle diffusion
 x0, y0 = BYPASS_X, BYPASS_Y
 block.place("pmos", x0, y0, **BYPASS)
-gate = x0 + 0.405
-top = y0 + 2.0
+strips = [x0 + 0.15 + 0.51 * index for index in range(3)]
+gates = [x0 + 0.405 + 0.51 * index for index in range(2)]
+top = y0 + 1.0
 
-# source and well tie on a metal1 bar into the vb trunk
+# outer diffusions and the well tie on a metal1 bar into the vb trunk
 block.place("ntap1", x0, y0 - 1.7, w="1u", l="1u")
-block.rect("Metal1", x0 + 0.07, y0 - 0.5, x0 + 0.23, y0)
-block.rect("Metal1", VB_RIGHT[0], y0 - 0.5, x0 + 0.23, y0 - 0.22)
+for x in strips[::2]:
+    block.rect("Metal1", x - 0.08, y0 - 0.5, x + 0.08, y0)
+block.rect("Metal1", VB_RIGHT[0], y0 - 0.5, strips[-1] + 0.08, y0 - 0.22)
 block.rect("Metal1", x0 + 0.08, y0 - 1.08, x0 + 0.92, y0 - 0.22)
 block.cuts("Via1", VB_RIGHT[0], y0 - 0.5, VB_RIGHT[1], y0 - 0.22, enclosure=(0.05, 0.045))
-block.rect("NWell", x0 - 0.31, y0 - 1.94, x0 + 1.24, y0 + 2.31)
+block.rect("NWell", x0 - 0.31, y0 - 1.94, strips[-1] + 0.46, top + 0.31)
 
-# drain up to rb's lower head in metal2
-middle = y0 + 1.0
-block.cuts("Via1", x0 + 0.53, middle - 0.145, x0 + 0.79, middle + 0.145, enclosure=(0.035, 0.05))
-block.cuts("Via1", x0 + 0.53, RB_Y - 0.46, x0 + 0.79, RB_Y - 0.1, enclosure=(0.035, 0.05))
-block.rect("Metal2", x0 + 0.53, middle - 0.145, x0 + 0.79, RB_Y - 0.1)
+# middle diffusion straight up to rb's lower head in metal1
+block.rect("Metal1", strips[1] - 0.08, top, strips[1] + 0.08, RB_Y - 0.15)
 
-# gate on a poly bar above the device
-block.rect("GatPoly", gate - 0.15, top + 0.16, gate + 0.15, top + 0.51)
-block.rect("Cont", gate - 0.08, top + 0.28, gate + 0.08, top + 0.44)
-block.rect("Metal1", gate - 0.13, top + 0.23, x0 + 1.4, top + 0.49)
+# gates on a poly bar above the device, contacted left of the diffusions
+block.rect("GatPoly", x0 - 0.55, top + 0.16, gates[-1] + 0.15, top + 0.51)
+block.rect("Cont", x0 - 0.48, top + 0.28, x0 - 0.32, top + 0.44)
+block.rect("Metal1", x0 - 1.4, top + 0.23, x0 - 0.25, top + 0.49)
 
 # ports
 block.label("Metal1", "vg1", RB_X + 0.02, RB_Y - 0.41, RB_X + 0.98, RB_Y - 0.15)
 block.label("Metal2", "iref", IREF_LEFT[0], base(CENTRE_ROW), IREF_LEFT[1], base(CENTRE_ROW) + 1.0)
 block.label("Metal2", "vdd", VDD_LEFT[0], base(CENTRE_ROW), VDD_LEFT[1], base(CENTRE_ROW) + 1.0)
 block.label("Metal1", "vss", ptap_left + 2.0, PTAP_Y + 0.15, ptap_left + 4.0, PTAP_Y + 0.65)
-block.label("Metal1", "bypass_n", x0 + 0.6, top + 0.23, x0 + 1.4, top + 0.49)
+block.label("Metal1", "bypass_n", x0 - 1.4, top + 0.23, x0 - 0.6, top + 0.49)
 
 block.write()
