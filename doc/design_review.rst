@@ -318,6 +318,30 @@ entry says otherwise.
      - The base cell and the LSB were sized for 4 sigma of that spread at
        every corner and crossing.
      - trim range rows; the design note on the DAC's trim range
+   * - P9
+     - The split ground met only at an ideal board node. With both groups of
+       down bonds on one exposed pad, 20 pH from the pad to the board and
+       k = 0.3 between the vss and vss_ls bonds, the stability bench at
+       ff_cold gave K = 0.70 at 10 GHz, code 63, and mu 0.987, and the least
+       S21 over 5.15 to 5.35 GHz at ss_hot fell to 9.82 dB.
+     - high
+     - The application circuit carries the pad and the coupling. A series RC
+       at M2's gate (31 ohm, 0.59 pF) damps the ring of Cgs2 with the gate
+       loop near 10 GHz, and the networks were tuned again with ``make tune``
+       (design note on the exposed pad).
+     - stability (``k_min``, ``mu_min``, ``cascode_loop``) at every corner and
+       in the crossings, with the gate-loop wiring at twice its estimate;
+       sparam and noise rows
+   * - Q1
+     - Seen from the two ground pins the package is a T network. The stress
+       case (k = 0.5, 40 pH to the board, 90 pH shared) together with the
+       gate-loop wiring at twice its estimate would set the damping and cost
+       S21 at 5.2 GHz.
+     - medium
+     - The stress runs with the gate-loop wiring at its 50 pH estimate, one
+       stress at a time, on every eighth code and code 63 after the
+       stability bench's main sweep.
+     - stability (``k_stress_min``) at every corner and in the crossings
    * - P11
      - The input, output and gate networks were tuned by a nodal solve that
        was not in the project, so the sizes could not be reproduced and the
