@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, again later from the
 plan and the specification alone, and once more after the first circuit (V1 to
-V6, DR8 to DR11) and after the signed-off circuit (P1 to P8, DR12 to DR16). T1 was found by the model bench's own table check. Each finding below names the case that
+V6, DR8 to DR11), after the signed-off circuit (P1 to P8, DR12 to DR16) and
+after the package and settling review (P10, Q2, Q3, Q5). T1 was found by the model bench's own table check. Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -318,6 +319,48 @@ entry says otherwise.
      - The base cell and the LSB were sized for 4 sigma of that spread at
        every corner and crossing.
      - trim range rows; the design note on the DAC's trim range
+   * - P10
+     - At ss_cold bit 4 was decided with VG1 1.98 half LSBs from its final
+       value. RB charges the 7.6 pF input DC block through Lg and L1 with
+       144 ns, against 400 ns from a trial to its strobe. WAIT = 4 would take
+       the 40-cycle row's last cycle (Q5).
+     - medium
+     - A PMOS switch in bias_dac bypasses RB while bits 5 to 2 are tried
+       (Q2, Q3). VG1's remaining error at every bit's decision is a row of
+       its own, at most 0.5 half LSB.
+     - function (``vg1_settle`` row) at every corner, calibration
+       (``vg1_settle_mismatch`` row, 10 mismatch samples); the design note
+       on RB's bypass
+   * - Q2
+     - A bypass sized for a few nanoseconds needs over 100 um of PMOS and
+       detunes the input match with its off capacitance. An NMOS driven from
+       vdd has 0.38 to 0.48 V of gate drive at ss_cold with VG1 at 0.6 to
+       0.7 V, and a PMOS with its well at vdd is weakest at ff_hot.
+     - medium
+     - One PMOS finger of 2 um by 0.13 um in a well of its own tied to VB,
+       so it has no body effect and no junction bias. Its on-resistance is
+       under 5 kohm at every corner, which settles bit 4 far inside the
+       limit, and its off capacitance on VG1 is about 1.7 fF.
+     - bypass (``bypass_ron`` row, extracted bias_dac) at every corner;
+       sparam and noise rows with the switch open; bias_dac configuration
+       (DRC, LVS, ``make rules``)
+   * - Q3
+     - With RB bypassed through the whole search, the drop of VG1's leakage
+       on RB is no longer trimmed out.
+     - low
+     - cal_fsm opens the bypass on the edge that sets bit 1's trial, so bits
+       1 and 0 settle through RB and the trim includes its drop. VG1 - VB in
+       the calibrated state is printed.
+     - function (``vg1_vb`` stretch row, ``current_error``); logic bench
+       (``bypass`` at reset, at each bit and after done)
+   * - Q5
+     - The plan and the VG1 note counted 39 cycles to done with WAIT = 4.
+       cal_fsm spends one edge in START, so done comes on the 34th edge
+       after reset release with WAIT = 3, and WAIT = 4 would give 40.
+     - low
+     - Figures corrected. WAIT stays at 3.
+     - logic bench (longest search 34 cycles), function ``settle_cycles``
+       row
 
 The reviewers also worked these cases through the plan and found them sound.
 Each now has a test or run of its own.

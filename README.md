@@ -18,14 +18,14 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 ```
  rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS cells mirroring the reference diode,
                                               M1 -- Ls -- vss_ls         base + 6 binary + half-LSB cells,
-                                              M2 (gate: L3, R3, C3, R2)  diode replica of M1 (1:16), CD, RB
+                                              M2 (gate: L3, R3, C3, R2)  diode replica of M1 (1:16), CD, RB, RB's bypass
  rfout <- output network (dual band, notch) <- M2 drain       cascode_bias: rppd divider -> VG2
            vdd_rf decoupling at the top of Ld (100 pF bare, 50 pF damped), vdd decoupling (20 pF bare, 20 pF damped)
 
  iref (500 uA sink) -> comparator: PMOS reference diode, always on -> gate of every DAC cell
  VG1, VG2 -> replica (1:16 of M1 and M2, enable switch) -> irep <- PMOS copy of iref (comparator)
               comparator: 1 kohm from irep to a 0.75 vdd level, NMOS preamp, StrongARM latch, SR latch -> cmp
- cal_fsm (SystemVerilog SAR, 10 MHz) -> code[5:0], half, cal_en, strobe -> kit buffers -> bias_dac, replica, comparator
+ cal_fsm (SystemVerilog SAR, 10 MHz) -> code[5:0], half, cal_en, strobe, bypass -> kit buffers -> bias_dac, replica, comparator
 ```
 
 ## Application circuit
@@ -162,11 +162,11 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
 | lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.051 nH, returning on vss_ls), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.085 nH) with R3 (8.5 ohm), C3 (72 pF), R2, the input and output networks with their notches, DC blocks, 50 pH of wiring in M1's source, M2's gate loop and M2's drain, the vdd_rf decoupling | schematic with estimated wire loads |
 | cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.98 vdd | schematic |
-| bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate, one 4 um by 1 um finger an LSB: base cell (78 fingers), binary cells (1 to 32 fingers), half-LSB cell (2 um), diode replica of M1 with rsil (1.25 ohm) in its source, CD, RB | extracted layout (layout/bias_dac.py) |
+| bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate, one 4 um by 1 um finger an LSB: base cell (78 fingers), binary cells (1 to 32 fingers), half-LSB cell (2 um), diode replica of M1 with rsil (1.25 ohm) in its source, CD, RB, RB's bypass (a PMOS of two 1 um by 0.13 um fingers in a well of its own at VB) | extracted layout (layout/bias_dac.py) |
 | replica | cells/replica.spice | four M1 fingers, rsil (1.25 ohm) in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
 | comparator | cells/comparator.spice | PMOS reference diode on iref (422 um in 40 fingers) and its copy into irep (435 um in 40 fingers), 1 kohm sense resistor to a 0.75 vdd level, resistor-loaded NMOS preamp, StrongARM latch, SR latch | extracted layout (layout/comparator.py) |
 | haltrim_lna | cells/haltrim_lna.spice | top level: the blocks and the kit cells (sg13g2_buf_1, sg13g2_inv_1, sg13g2_nand2_1) through which the logic drives and reads them, the vdd decoupling | schematic |
-| cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, done on the 34th clock edge after reset release | d_cosim in the transient benches; standard cells by flow/run.sh |
+| cal_fsm | rtl/cal_fsm.sv | SAR controller, WAIT = 3, done on the 34th clock edge after reset release, RB's bypass closed from reset until bit 1's trial | d_cosim in the transient benches; standard cells by flow/run.sh |
 | amplifier model | model/haltrim_lna.va | Verilog-A two-port whose S11, S21 and NF come from a per-code table of the transistors at the same corner | OpenVAF, in the model bench |
 
 ## Benches
@@ -176,7 +176,7 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | sparam | benches/sparam.sp | `python3 -m haltrim.post sparam` | after an op-based trim search on the preamp's DC sign: S21, S11 and S22 at 2.44 and 5.2 GHz, the least S21 and greatest S11 over 2.400 to 2.4835 GHz and 5.15 to 5.35 GHz, and the L3 enhancement (S21 less S21 with L3 shorted by a milliohm across it, same operating point) at both bands |
 | noise | benches/noise.sp | `python3 -m haltrim.post noise --noiseless-source` | nf at both bands, from .noise, referred to T0 = 290 K |
 | stability | benches/stability.sp | `python3 -m haltrim.post stability` | least K to 12 and 20 GHz, least mu, largest determinant over all 128 DAC states (the 64 half-off states with cal_en high and strobe low, as the search visits them, and the 64 half-on states with cal_en low), least conductance at M2's source where its susceptance crosses zero, to 40 GHz; a log grid of 40 points a decade, with the gate loop's wiring at twice its estimate (100 pH) |
-| function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage over the whole run |
+| function | benches/function.sp | `python3 -m haltrim.post function ...` | settling, current error, power, code, gain with two concurrent tones, notch rejection, least iref pin voltage over the whole run, VG1's remaining settling error at each bit's decision, VG1 - VB after calibration |
 | calibration | benches/calibration.sp | `python3 -m haltrim.post calibration ...` | current error before and after calibration, for the mismatch samples |
 | drift | benches/drift.sp | `python3 -m haltrim.post drift` | the trim search at the corner's own supply and temperature, then with the code frozen at 1.08 and 1.32 V and -40 and 85 C: S21 at both bands, M1's current, VG2 and M1's VDS |
 | linearity | benches/linearity.sp | `python3 -m haltrim.post linearity ...` | IIP3 near 2.44 GHz from two input levels |
@@ -187,6 +187,7 @@ prints the comparison behind M1's finger length (doc/notes/m1-finger-length.md).
 | flow | `flow/run.sh` | the command | setup and hold slack at the slow and fast corners with a 5 % derate, route and rule violations |
 | replica_ratio | benches/replica_ratio.sp | in the deck | the replica's current against a sixteenth of M1's at the same VG1 and VG2 |
 | trim_range | benches/trim_range.sp | in the deck | the op-based trim search on mismatch samples at ss_cold, ff_cold and ff_hot: the final code, its distance from the nearer rail and M1's current error |
+| bypass | benches/bypass.sp | in the deck | resistance between VB and VG1 at code 32 with RB's bypass closed and open, and the switch's on-resistance from the two |
 
 Every bench's reference is a cascoded kit NMOS mirror (benches/include/iref_sink.inc)
 fed by an ideal 500 uA, with 1 Mohm from the pin to ground. It holds its current

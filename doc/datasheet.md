@@ -34,12 +34,14 @@ pins below.
 | rfout | haltrim_lna | output | 50 ohm, AC coupled | RF output |
 | iref | haltrim_lna | input | 500 uA sink, compliance down to 0.25 V | reference, always on |
 | code5 to code0, half, cal_en, strobe | haltrim_lna | input | CMOS, 0 and vdd | from cal_fsm |
+| bypass | haltrim_lna | input | CMOS, 0 and vdd | high closes RB's bypass, from cal_fsm |
 | cmp | haltrim_lna | output | CMOS | high when the replica current exceeds iref |
 | clk | cal_fsm | input | CMOS, 10 MHz | calibration clock |
 | rst_n | cal_fsm | input | CMOS, asynchronous | low holds the reset code, and its rising edge starts a calibration |
 | cmp | cal_fsm | input | CMOS | from haltrim_lna |
 | code[5:0], half, cal_en, strobe | cal_fsm | output | CMOS | to haltrim_lna |
 | done | cal_fsm | output | CMOS | high once the calibration has ended |
+| bypass | cal_fsm | output | CMOS | high from reset until the edge that sets bit 1's trial, to haltrim_lna |
 
 ## Application circuit
 
@@ -143,15 +145,17 @@ loads included) for system simulation.
 ## Calibration
 
 At power-up rst_n is held low while the supplies and the reference settle.
-cal_fsm then holds code = 100000, half = 0 and cal_en = 1, so the replica and
-the comparator are on. rst_n is synchronised in two flops. For each of the six
-bits, from bit 5 down, the trial bit is set on one clock edge and VB and VG1
-settle for four cycles (WAIT = 3 in the RTL). strobe is then high for one
-cycle, and on the next edge the FSM samples cmp and clears the bit if the
-replica current exceeded iref. A bit takes five cycles. After
-bit 0 the FSM sets half = 1 and cal_en = 0, which adds the half-LSB cell and
-switches the replica and comparator off, and raises done. done rises on the
-34th rising clock edge after rst_n rises (3.4 us at 10 MHz).
+cal_fsm then holds code = 100000, half = 0, cal_en = 1 and bypass = 1, so the
+replica and the comparator are on and RB is bypassed. rst_n is synchronised in
+two flops. For each of the six bits, from bit 5 down, the trial bit is set on
+one clock edge and VB and VG1 settle for four cycles (WAIT = 3 in the RTL).
+strobe is then high for one cycle, and on the next edge the FSM samples cmp
+and clears the bit if the replica current exceeded iref. A bit takes five
+cycles. The edge that sets bit 1's trial also lowers bypass, so bits 1 and 0
+settle through RB and the final code includes RB's DC drop. After bit 0 the
+FSM sets half = 1 and cal_en = 0, which adds the half-LSB cell and switches
+the replica and comparator off, and raises done. done rises on the 34th rising
+clock edge after rst_n rises (3.4 us at 10 MHz).
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -159,7 +163,6 @@ switches the replica and comparator off, and raises done. done rises on the
 | Final code | 3 or more from either rail | 28 | 39 | 39 | 20 | 19 |
 | M1 current error after calibration (%) | at most 8 | 0.87 | 1.13 | 0.61 | 1.19 | 1.54 |
 | M1 current error at the reset code (%) | printed | 6.8 | 36.0 | 30.1 | 6.1 | 7.3 |
-| VG1's remaining settling error at the worst bit's decision (half LSBs) | printed | 0.42 | 1.99 | 0.85 | 0.14 | 0.05 |
 | Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.01 | -1.60 | -0.73 | 0.56 | 1.10 |
 | Least iref pin voltage over the whole run, ramp included (V) | at least -0.1 | 0 | 0 | 0 | 0 | 0 |
 
@@ -181,10 +184,21 @@ ss_cold, ff_cold and ff_hot. Its codes lie 18 codes or more inside the nearer
 rail (at least 3, own row), and its current errors are 3.38 percent at most
 (at most 8, own row).
 
-VG1 settles through RB into Cgs1 and, through Lg and L1, the 7.6 pF input DC
-block. At ss_cold about one LSB of VG1 is still to settle when bit 4 is
-decided, so the search there can end one code away from an ideal one. The
-current error at ss_cold (1.13 percent) includes it.
+RB charges Cgs1 and, through Lg and L1, the 7.6 pF input DC block with a time
+constant of 144 ns at ss_cold. A PMOS switch in bias_dac (two fingers of 1 um
+by 0.13 um in a well of its own at VB) therefore bypasses RB while bits 5 to 2
+are tried. Its on-resistance at code 32 is 3.25 kohm at ss_cold and 2.20 kohm
+at ff_hot (at most 5, own row). VG1's remaining error at each bit's decision
+is a row of the project's own, at most 0.5 half LSB at every corner and in the
+mismatch run. The figures below come from `signoff sim` of the function bench
+at commit bfac64e, with the same views as the tables above, and not from the
+CI run. The design note "Bypass of RB during the search" gives the switch,
+each bit's figure and the switch's cost in S21.
+
+| Parameter | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| VG1's remaining settling error at the worst bit's decision (half LSBs) | at most 0.5 (own row) | 0.049 | 0.242 | 0.101 | 0.022 |
+| VG1 - VB after calibration (mV) | printed | -0.011 | -0.048 | -0.025 | -0.009 |
 
 ![Calibration at tt, ss_cold and ff_hot](plot_calibration.png)
 

@@ -15,6 +15,12 @@ Effect: a bit decided before VG1 settles can leave the search one code from an
 ideal one. The current error after calibration at ss_cold is 1.20 percent in
 the same run, within its 8 percent.
 
-Fix not taken yet: a smaller RB (rhigh) or a longer wait (WAIT = 4 still
-calibrates within 40 cycles: 2 + 6 x 6 + 1 = 39), each with its own cost in
-noise or in the settling row's margin. It stays on the pending list.
+A longer wait does not fit. cal_fsm spends two edges in the reset
+synchroniser and one in START before the first trial, so done comes on the
+34th edge after reset release with WAIT = 3 (2 + 1 + 6 x 5 + 1). WAIT = 4
+gives 40 edges, which leaves the 40-cycle settle row no cycle to spare. A
+smaller RB adds its own noise at the input.
+
+Fix: RB is bypassed by a PMOS switch in bias_dac while bits 5 to 2 are tried,
+and the switch opens as bit 1's trial is set. The design note "Bypass of RB
+during the search" gives the switch and the settling figures after the fix.
