@@ -17,7 +17,7 @@ vb1 b1_n 0 {vdd}
 vb0 b0_n 0 {vdd}
 vhalf half_n 0 {vdd}
 
-* bypass closed, and a test current into vg1 whose sign is swapped
+* bypass closed and 1 ua into vg1, both changed by the steps below
 vbypass bypass_n 0 0
 itest 0 vg1 1u
 
