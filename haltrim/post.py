@@ -31,7 +31,7 @@ def _context(prefix):
 
 
 def calibration_figures(folder, release, period, until=None, drop=False):
-    """Figures of the power-up calibration; with drop, also VG1 - VB in the final state, from a
+    """Figures of the power-up calibration. With drop, VG1 - VB in the final state as well, from a
     record that holds vg1 and vb."""
     record = wrdata.read(Path(folder) / "cal.dat", scale="time")
     table = record
