@@ -321,16 +321,16 @@ entry says otherwise.
      - trim range rows; the design note on the DAC's trim range
    * - P10
      - At ss_cold bit 4 was decided with VG1 1.98 half LSBs from its final
-       value. RB charges the 7.6 pF input DC block through Lg and L1 with
-       144 ns, against 400 ns from a trial to its strobe. WAIT = 4 would take
-       the 40-cycle row's last cycle (Q5).
+       value. RB charges the 7.6 pF input DC block through Lg and L1 with a
+       time constant of 144 ns, against 400 ns from a trial to its strobe.
+       WAIT = 4 would take the 40-cycle row's last cycle (Q5).
      - medium
      - A PMOS switch in bias_dac bypasses RB while bits 5 to 2 are tried
        (Q2, Q3). VG1's remaining error at every bit's decision is a row of
        its own, at most 0.5 half LSB.
      - function (``vg1_settle`` row) at every corner, calibration
        (``vg1_settle_mismatch`` row, 10 mismatch samples); the design note
-       on RB's bypass
+       "Bypass of RB during the search"
    * - Q2
      - A bypass sized for a few nanoseconds needs over 100 um of PMOS and
        detunes the input match with its off capacitance. An NMOS driven from
