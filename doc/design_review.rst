@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, again later from the
 plan and the specification alone, and once more after the first circuit (V1 to
-V6, DR8 to DR11) and after the signed-off circuit (P1 to P8, DR12 to DR16). P12 and N1 come from the review of the core in its application circuit. T1 was found by the model bench's own table check. Each finding below names the case that
+V6, DR8 to DR11), after the signed-off circuit (P1 to P8, DR12 to DR16) and
+after the review of the core in its application circuit (P9 to P12, N1 and
+Q1 to Q5). T1 was found by the model bench's own table check. Each finding below names the case that
 fails, how severe it is, what was changed and which bench or run covers it in
 this project. A bench named here runs in CI through ``signoff run``, unless the
 entry says otherwise.
@@ -332,16 +334,18 @@ entry says otherwise.
      - stability (``k_min``, ``mu_min``, ``cascode_loop``) at every corner and
        in the crossings, with the gate-loop wiring at twice its estimate;
        sparam and noise rows
-   * - Q1
-     - Seen from the two ground pins the package is a T network. The stress
-       case (k = 0.5, 40 pH to the board, 90 pH shared) together with the
-       gate-loop wiring at twice its estimate would set the damping and cost
-       S21 at 5.2 GHz.
+   * - P10
+     - At ss_cold bit 4 was decided with VG1 1.98 half LSBs from its final
+       value. RB charges the 7.6 pF input DC block through Lg and L1 with a
+       time constant of 144 ns, against 400 ns from a trial to its strobe.
+       WAIT = 4 would take the 40-cycle row's last cycle (Q5).
      - medium
-     - The stress runs with the gate-loop wiring at its 50 pH estimate, one
-       stress at a time, on every eighth code and code 63 after the
-       stability bench's main sweep.
-     - stability (``k_stress_min``) at every corner and in the crossings
+     - A PMOS switch in bias_dac bypasses RB while bits 5 to 2 are tried
+       (Q2, Q3). VG1's remaining error at every bit's decision is a row of
+       its own, at most 0.5 half LSB.
+     - function (``vg1_settle`` row) at every corner, calibration
+       (``vg1_settle_mismatch`` row, 10 mismatch samples); the design note
+       "Bypass of RB during the search"
    * - P11
      - The input, output and gate networks were tuned by a nodal solve that
        was not in the project, so the sizes could not be reproduced and the
@@ -385,6 +389,46 @@ entry says otherwise.
        HOME, outside CI (at commit c5683f7 464 tests passed in 129 s, and
        the function bench at tt met every row in 593 s); CI's
        ``make test``
+   * - Q1
+     - Seen from the two ground pins the package is a T network. The stress
+       case (k = 0.5, 40 pH to the board, 90 pH shared) together with the
+       gate-loop wiring at twice its estimate would set the damping and cost
+       S21 at 5.2 GHz.
+     - medium
+     - The stress runs with the gate-loop wiring at its 50 pH estimate, one
+       stress at a time, on every eighth code and code 63 after the
+       stability bench's main sweep.
+     - stability (``k_stress_min``) at every corner and in the crossings
+   * - Q2
+     - A bypass sized for a few nanoseconds needs over 100 um of PMOS and
+       detunes the input match with its off capacitance. An NMOS driven from
+       vdd has 0.38 to 0.48 V of gate drive at ss_cold with VG1 at 0.6 to
+       0.7 V, and a PMOS with its well at vdd is weakest at ff_hot.
+     - medium
+     - One PMOS finger of 2 um by 0.13 um in a well of its own tied to VB,
+       so it has no body effect and no junction bias. Its on-resistance is
+       under 5 kohm at every corner, which settles bit 4 far inside the
+       limit, and its off capacitance on VG1 is about 1.7 fF.
+     - bypass (``bypass_ron`` row, extracted bias_dac) at every corner;
+       sparam and noise rows with the switch open; bias_dac configuration
+       (DRC, LVS, ``make rules``)
+   * - Q3
+     - With RB bypassed through the whole search, the drop of VG1's leakage
+       on RB is no longer trimmed out.
+     - low
+     - cal_fsm opens the bypass on the edge that sets bit 1's trial, so bits
+       1 and 0 settle through RB and the trim includes its drop. VG1 - VB in
+       the calibrated state is printed.
+     - function (``vg1_vb`` stretch row, ``current_error``); logic bench
+       (``bypass`` at reset, at each bit and after done)
+   * - Q5
+     - The plan and the VG1 note counted 39 cycles to done with WAIT = 4.
+       cal_fsm spends one edge in START, so done comes on the 34th edge
+       after reset release with WAIT = 3, and WAIT = 4 would give 40.
+     - low
+     - Figures corrected. WAIT stays at 3.
+     - logic bench (longest search 34 cycles), function ``settle_cycles``
+       row
 
 The reviewers also worked these cases through the plan and found them sound.
 Each now has a test or run of its own.

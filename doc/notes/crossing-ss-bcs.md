@@ -33,3 +33,7 @@ CI run at commit 4d73159 the least S21 over the corners and crossings is
 10.20 dB (ss_bcs, 5.2 GHz), 0.2 dB above the rows' limit against attempt 4's
 0.33 dB, and the two-tone gain of the function bench at ss_hot is 10.10 dB.
 The coil model stays inside its range.
+
+The tuning script of that time was not kept. The same nodal solve and
+coordinate search is now `make tune`, which gives the present figures on the
+present core (the note "The exposed pad and the gate loop").

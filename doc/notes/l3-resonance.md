@@ -16,3 +16,7 @@ M2's source where its susceptance crosses zero stays above 24 mS up to 40 GHz
 at every corner. S21 at 5.2 GHz fell by about 0.2 dB. A damping resistor in
 series with L3 was tried as well, in a tuning deck outside the project, and
 was dropped because it cost more input match than it gained in K.
+
+The tuning script of that time was not kept. The same nodal solve and
+coordinate search is now `make tune`, which gives the present figures on the
+present core (the note "The exposed pad and the gate loop").
