@@ -433,7 +433,7 @@ def probe_paths(netlist, core):
 
 # bench
 
-def _environment():
+def bench_environment():
     values = {}
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         value = os.environ.get(name)
@@ -462,7 +462,7 @@ def _run_table(environment, folder, codes, rows, part):
 
 
 def bench(every_code=False):
-    environment = _environment()
+    environment = bench_environment()
     folder = environment["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     started = time.monotonic()

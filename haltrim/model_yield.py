@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from haltrim import ReductionError, trim_range
+from haltrim.trim_range import table_rst
 from haltrim.model import BITS, LABELS, MODEL_TABLE, RATIO, ROOT, TABLE, read_printed, read_table
 from haltrim.sparams import db
 
@@ -317,14 +318,6 @@ def summary(result, limit=LIMIT_DB):
 
 
 # document
-
-def table_rst(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    return "\n".join(lines + [rule])
-
 
 def results_table(results, failed):
     rows = [["Corner", "Code", "Code sd", "At a rail", "Current error", "S21 2.44 GHz", "S21 5.2 GHz",

@@ -11,13 +11,12 @@ from typing import NamedTuple
 import numpy as np
 
 from haltrim import ReductionError, figure_lines, wrdata
-from haltrim.model import bits_of, read_printed, render, run_ngspice, set_code
+from haltrim.model import bench_environment, bits_of, read_printed, render, run_ngspice, set_code
 from haltrim.sparams import band_figures, centre_figures, edge_figures, rollett_k, sparam_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "cells" / "lna_core.spice"
 DECK = ROOT / "benches" / "include" / "tune.sp"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # tunable elements of lna_core and the bounds of the size that the search moves:
 # l of a coil, the side of a square cap_cmim (w = l), l of an rppd or rsil at its own w,
@@ -410,22 +409,6 @@ def fit_resistor(element, values):
 
 # bench
 
-def _environment():
-    values = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(name)
-        if not value:
-            raise ReductionError(f"{name} is not set; run this under signoff")
-        if not Path(value).exists():
-            raise ReductionError(f"{name} names {value}, which does not exist")
-        values[name] = Path(value).resolve()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not (Path(pdk) / STDCELLS).is_file():
-        raise ReductionError(f"the kit's standard cells are not at $PDK_ROOT/{STDCELLS}")
-    values["STDCELLS"] = Path(pdk) / STDCELLS
-    return values
-
-
 def _deck(environment, core_path, code, tests, steps):
     return render(DECK, HEADER=environment["SIGNOFF_HEADER"], NETLIST=environment["SIGNOFF_NETLIST"],
                   STDCELLS=environment["STDCELLS"], ROOT=ROOT, CORE=core_path, CODE=code,
@@ -433,7 +416,7 @@ def _deck(environment, core_path, code, tests, steps):
 
 
 def bench():
-    environment = _environment()
+    environment = bench_environment()
     folder = environment["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     started = time.monotonic()

@@ -53,13 +53,17 @@ across Cgs2 shunts M2's input in both bands.
 
 ## Results
 
-`make tune` at the committed values (schematic core, extracted blocks) gives
-a least S21 of 11.05 dB at 2.44 GHz (ss_hot), 10.21 dB at 5.2 GHz (ss with
-bcs passives) and 10.06 dB over 5.15 to 5.35 GHz (ss_hot), S11 at the
-centres of -10.50 dB or less, and its S21 agrees with the sparam bench within
-0.0003 dB. K and mu over every code, the search's states with RB bypassed
-included, come from the stability bench in CI and are given in the
-datasheet.
+`make tune TUNE_FLAGS=--no-search` at commit 865b635 (schematic core,
+extracted bias_dac with RB's bypass, replica and comparator) gives a least
+S21 of 11.02 dB at 2.44 GHz (ss_hot), 10.19 dB at 5.2 GHz (ss with bcs
+passives) and 10.03 dB over 5.15 to 5.35 GHz (ss_hot), S11 at the centres of
+-10.50 dB or less (ss with bcs passives), and a least K of 1.29 at code 63
+with the gate-loop wiring at twice its estimate (ss_cold at 1.32 V). Its S21
+agrees with the sparam bench within 0.0003 dB. The search from these values
+with S11 held to -10.5 dB and K to 1.25 gains 0.08 dB over the upper band
+only by giving up 0.9 dB at 2.44 GHz, so the committed values stand. K and mu
+over every code, the search's states with RB bypassed included, come from the
+stability bench in CI and are given in the datasheet.
 
 ## Package stress
 

@@ -122,6 +122,11 @@ the CI run) and NF 4.10 and 3.43 dB (4.10 and 3.42 dB). At ff_hot S21 is
 -11.5 dB). The function bench's gain with two tones falls by 0.01 to 0.03 dB
 at the four corners run, 10.45 dB at ss_hot for the lesser band.
 
+These runs predate the exposed pad and the networks' second tuning (design
+note "The exposed pad and the gate loop"). With both and the drawn switch,
+`make tune` at commit 865b635 gives 11.02 dB at 2.44 GHz and 10.03 dB over
+5.15 to 5.35 GHz at ss_hot, and the sparam bench agrees within 0.0003 dB.
+
 ## Runs
 
 All runs are `signoff sim signoff/lna.toml BENCH --corner CORNER`, with the
