@@ -212,10 +212,17 @@ each bit's figure and the switch's cost in S21.
 
 The stability bench sweeps all 128 DAC states at every corner: the 64 states
 with the half cell off and cal_en high, as the search visits them, and the 64
-with the half cell on and cal_en low, as they stay after calibration. It runs
-in the application circuit with the wiring of M2's gate loop at twice its
-50 pH estimate, on a log grid of 40 points a decade from 0.1 to 43 GHz. The
-feed's resonance with the decoupling near 0.44 GHz lies inside the K band.
+with the half cell on and cal_en low, as they stay after calibration. RB's
+bypass is open in both. The search tries bits 5 to 2 with the bypass closed,
+so the 16 codes whose lower two bits are clear run a third time with it
+closed. The bench runs in the application circuit, exposed pad and coupled
+bonds included, with the wiring of M2's gate loop at twice its 50 pH
+estimate, on a log grid of 40 points a decade from 0.1 to 43 GHz. The feed's
+resonance with the decoupling near 0.44 GHz lies inside the K band.
+
+A package stress follows the main sweep: 40 pH from the pad to the board and
+k = 0.5 between the bonds, with the gate-loop wiring back at its estimate, on
+every eighth code and code 63 with the half cell off and on.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -245,9 +252,10 @@ across it, at the same operating point.
 | 2.44 GHz (dB) | 0.06 | 0.06 | 0.05 | 0.04 | 0.03 |
 | 5.2 GHz (dB) | 0.18 | 0.20 | 0.17 | 0.20 | 0.16 |
 
-L3 is 0.085 nH with 8.5 ohm of rppd in its branch. With the 50 pH of gate-loop
-wiring counted, the branch holds K at every code with the wiring at twice its
-estimate, and L3 adds about 0.2 dB at 5.2 GHz (doc/notes/supply-feeds-and-ground.md).
+L3 is 0.098 nH with 8.5 ohm of rppd in its branch. A series RC at M2's gate
+(31 ohm of rppd and 0.59 pF of cap_cmim) damps the ring of Cgs2 with the gate
+loop near 10 GHz that the exposed pad's shared 50 pH brings, and costs about
+0.1 dB at 5.2 GHz (design note "The exposed pad and the gate loop").
 
 ## Drift after calibration
 
