@@ -55,42 +55,44 @@ referred to the RF pads, with 80 fF of pad and ESD load on each.
 The datasheet (doc/datasheet.md) gives every figure at every corner, the
 calibration sequence, stability over every code, the drift, crossings, model,
 logic block and layouts. The worst figures over the five corners, from one
-`bash .ci/run` on a clean clone of commit cfa984f (transistors: the schematic
-core in its application circuit, with bias_dac, replica and comparator from
-their extractions), are:
+`bash .ci/run` on a clean clone of commit a80e5cd (transistors: the schematic
+core in its application circuit with the exposed pad, with bias_dac, replica
+and comparator from their extractions), are:
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 11.00 dB | ss_hot |
-| S21 at 5.2 GHz | at least 10 dB | 10.62 dB | ss_hot |
-| NF at 2.44 and 5.2 GHz | at most 5.0 dB (stretch 4.0 dB at 5.2 GHz) | 4.10 and 3.42 dB | ss_hot |
-| S11 at 2.44 and 5.2 GHz | at most -10 dB | -13.2 and -11.0 dB | ss_cold, ss_hot |
-| least K, 0.1 to 12 GHz, all 128 DAC states, gate loop's wiring at twice its estimate | above 1 | 1.35 | ff_cold |
-| M1 current error after calibration | at most 8 % | 1.54 % | ff_hot |
-| the same, 10 mismatch samples at tt | at most 8 % | 2.66 % | sample 2 |
+| S21 at 2.44 GHz | at least 10 dB | 11.02 dB | ss_hot |
+| S21 at 5.2 GHz | at least 10 dB | 10.56 dB | ss_hot |
+| NF at 2.44 and 5.2 GHz | at most 5.0 dB (stretch 4.0 dB at 5.2 GHz) | 4.31 and 3.38 dB | ss_hot |
+| S11 at 2.44 and 5.2 GHz | at most -10 dB | -10.9 and -11.3 dB | ss_cold, ff_hot |
+| least K, 0.1 to 12 GHz, all 128 DAC states and the 16 with RB bypassed, gate loop's wiring at twice its estimate | above 1 | 1.32 | ff_cold |
+| M1 current error after calibration | at most 8 % | 1.62 % | ff_hot |
+| the same, 10 mismatch samples at tt | at most 8 % | 3.66 % | sample 7 |
 | cycles from reset release to a settled current | at most 40 | 34 | every corner |
-| power after calibration | at most 16 mW at tt | 11.10 mW | tt |
-| calibrated gain, two concurrent tones, lesser band | at least 10 dB | 10.48 dB | ss_hot |
-| IIP3 at 2.44 GHz | at least -10 dBm (stretch, tt) | -5.5 dBm | tt |
+| power after calibration | at most 16 mW at tt | 11.11 mW | tt |
+| calibrated gain, two concurrent tones, lesser band | at least 10 dB | 10.43 dB | ss_hot |
+| IIP3 at 2.44 GHz | at least -10 dBm (stretch, tt) | -5.1 dBm | tt |
 | model against transistors, S21 at both bands | within 1 dB | 0.10 dB | ff_hot |
 | logic testbench failures and unknown outputs | none | 0 and 0 | |
-| setup and hold slack of cal_fsm, slow and fast corners, 5 % derate | at least 0 | 4.299 and 0.114 ns | slow setup, fast hold |
+| setup and hold slack of cal_fsm, slow and fast corners, 5 % derate | at least 0 | 4.294 and 0.111 ns | slow setup, fast hold |
 | route and rule violations of cal_fsm | none | 0 | |
 
 Rows of the project's own hold as well: the least S21 over 5.15 to 5.35 GHz
-(10.04 dB at ss_hot, at least 10), the trim range on ten mismatch samples at
-ss_cold, ff_cold and ff_hot (18 codes or more from either rail, 3.38 percent
-worst current error), K cold at 1.2 and 1.32 V (1.29 at least) and the drift
-after calibration (10.63 dB at least). The model's 1000-draw yield run is
-recorded in doc/model_yield.rst and the linearity over the corners in
-doc/linearity.rst. Beside the yield run stands the trim range over 40 mismatch
-samples (`make trim-range-40` at commit 5c6a201), at worst 15 codes from the
-nearer rail (ff_cold) and a current error of 6.06 percent (ff_hot). Not reached
-are the architecture's aims of 11 dB of S21 at both centres (best 10.997 and
-10.25 dB), 10 dB over the whole lower band (9.13 dB at ss_hot) and a lower
-band centred on 2.44 GHz with a spread of 4 dB over the corners (5.97 dB). The
-datasheet gives the reasons, and signoff/pending lists them. The same CI run
-took 27 minutes on 8 cores, inside CI's aim of 30.
+(10.03 dB at ss_hot, at least 10), VG1's remaining error at every bit's
+decision (0.25 half LSB at ss_cold and 0.067 over the mismatch samples, at
+most 0.5), the on-resistance of RB's bypass (3.25 kohm at ss_cold, at most 5),
+K in the package stress (1.011 at ff_cold, above 1), the trim range on ten
+mismatch samples at ss_cold, ff_cold and ff_hot (18 codes or more from either
+rail, 4.46 percent worst current error), K cold at 1.2 and 1.32 V (1.29 at
+least) and the drift after calibration (10.57 dB at least). The model's
+1000-draw yield run is recorded in doc/model_yield.rst and the linearity over
+the corners in doc/linearity.rst. Beside the yield run stands the trim range
+over 40 mismatch samples (`make trim-range-40`). The aim of 11 dB of S21 is
+met at 2.44 GHz and not at 5.2 GHz (10.19 dB at ss with bcs passives). Not
+reached either are 10 dB over the whole lower band (9.12 dB at ss_hot) and a
+lower band centred on 2.44 GHz with a spread of 4 dB over the corners
+(5.38 dB). The datasheet gives the reasons, and signoff/pending lists them.
+The same CI run took 23 minutes on 8 cores, inside CI's aim of 30.
 
 ## Fresh machine
 

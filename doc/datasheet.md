@@ -104,20 +104,20 @@ whole-circuit run.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | at least 10 | 15.55 | 12.95 | 11.00 | 16.96 | 15.12 |
-| S21 at 5.2 GHz (dB) | at least 10 | 12.29 | 12.42 | 10.62 | 13.03 | 11.35 |
-| S11 at 2.44 GHz (dB) | at most -10 | -25.8 | -13.2 | -14.8 | -14.9 | -13.5 |
-| S11 at 5.2 GHz (dB) | at most -10 | -12.4 | -11.5 | -11.0 | -12.4 | -11.5 |
-| S22 at 2.44 GHz (dB) | none | -6.8 | -4.0 | -3.9 | -4.8 | -4.8 |
-| S22 at 5.2 GHz (dB) | none | -13.9 | -9.0 | -9.5 | -22.5 | -24.4 |
-| NF at 2.44 GHz (dB) | at most 5.0 | 2.93 | 2.90 | 4.10 | 2.06 | 3.03 |
-| NF at 5.2 GHz (dB) | at most 5.0 (stretch 4.0) | 2.69 | 2.20 | 3.42 | 2.15 | 3.29 |
-| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.44 | 12.80 | 10.86 | 16.93 | 15.06 |
-| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.17 | 12.27 | 10.48 | 12.95 | 11.26 |
-| Notch rejection, tone at 3.52 GHz (dB) | none | 26.3 | 19.8 | 19.9 | 32.2 | 32.4 |
-| Least S21, 2.400 to 2.4835 GHz (dB) | none (aim 10) | 14.43 | 11.04 | 9.13 | 16.29 | 14.44 |
-| Least S21, 5.15 to 5.35 GHz (dB) | at least 10 (own row) | 11.91 | 11.82 | 10.04 | 12.93 | 11.25 |
-| Supply power after calibration (mW) | at most 16 at tt | 11.10 | 9.75 | 9.94 | 12.29 | 12.45 |
+| S21 at 2.44 GHz (dB) | at least 10 | 15.35 | 12.96 | 11.02 | 16.40 | 14.53 |
+| S21 at 5.2 GHz (dB) | at least 10 | 12.23 | 12.35 | 10.56 | 13.02 | 11.32 |
+| S11 at 2.44 GHz (dB) | at most -10 | -19.0 | -10.9 | -12.2 | -14.6 | -13.6 |
+| S11 at 5.2 GHz (dB) | at most -10 | -12.5 | -12.0 | -11.4 | -12.3 | -11.3 |
+| S22 at 2.44 GHz (dB) | none | -7.1 | -4.9 | -4.8 | -4.0 | -4.0 |
+| S22 at 5.2 GHz (dB) | none | -13.7 | -9.2 | -9.8 | -19.9 | -20.9 |
+| NF at 2.44 GHz (dB) | at most 5.0 | 3.05 | 3.07 | 4.31 | 2.12 | 3.10 |
+| NF at 5.2 GHz (dB) | at most 5.0 (stretch 4.0) | 2.65 | 2.16 | 3.38 | 2.12 | 3.26 |
+| Calibrated gain, two concurrent tones, 2.44 GHz (dB) | at least 10, lesser band | 15.26 | 12.82 | 10.88 | 16.38 | 14.48 |
+| Calibrated gain, two concurrent tones, 5.2 GHz (dB) | at least 10, lesser band | 12.11 | 12.21 | 10.43 | 12.94 | 11.23 |
+| Notch rejection, tone at 3.52 GHz (dB) | none | 26.0 | 19.6 | 19.9 | 31.3 | 31.4 |
+| Least S21, 2.400 to 2.4835 GHz (dB) | none (aim 10) | 14.36 | 11.03 | 9.12 | 15.71 | 13.81 |
+| Least S21, 5.15 to 5.35 GHz (dB) | at least 10 (own row) | 11.87 | 11.80 | 10.03 | 12.93 | 11.22 |
+| Supply power after calibration (mW) | at most 16 at tt | 11.11 | 9.76 | 9.95 | 12.30 | 12.46 |
 
 The NF is an estimate from .noise at the calibrated operating point, referred
 to T0 = 290 K. ngspice has no periodic noise analysis, and the clocked parts are
@@ -128,14 +128,14 @@ off after calibration. The noise figure at 5.2 GHz meets the stretch aim of
 
 ![Noise figure at the five corners](plot_nf.png)
 
-S21 at 2.44 GHz spreads 5.97 dB over the five corners and the three
-crossings (11.00 dB at ss_hot to 16.96 dB at ff_cold), and S21 at 5.2 GHz
-2.78 dB (10.25 dB at ss with bcs passives to 13.03 dB at ff_cold), as CI prints
-them. The lower band peaks near 2.38 GHz at tt, so S21 at 2.44 GHz still falls
+S21 at 2.44 GHz spreads 5.38 dB over the five corners and the three
+crossings (11.02 dB at ss_hot to 16.40 dB at ff_cold), and S21 at 5.2 GHz
+2.83 dB (10.19 dB at ss with bcs passives to 13.02 dB at ff_cold), as CI prints
+them. The lower band peaks near 2.39 GHz at tt, so S21 at 2.44 GHz still falls
 at the slow corners with the wcs capacitors.
 
 IIP3 near 2.44 GHz, from two tones at 2.42 and 2.46 GHz at -30 dBm each, is
--5.5 dBm at tt in the CI run, against a stretch aim of -10 dBm. The other
+-5.1 dBm at tt in the CI run, against a stretch aim of -10 dBm. The other
 corners are not run in CI. `make linearity-corners`, run at commit 31c8148 on
 the core before the application circuit, wrote the table of all five in
 doc/linearity.rst. Its worst corner is ff_cold at -10.7 dBm,
@@ -167,44 +167,43 @@ clock edge after rst_n rises (3.4 us at 10 MHz).
 |---|---|---|---|---|---|---|
 | Clock cycles from reset release to a settled current | at most 40 | 34 | 34 | 34 | 34 | 34 |
 | Final code | 3 or more from either rail | 28 | 39 | 39 | 20 | 19 |
-| M1 current error after calibration (%) | at most 8 | 0.87 | 1.13 | 0.61 | 1.19 | 1.54 |
-| M1 current error at the reset code (%) | printed | 6.8 | 36.0 | 30.1 | 6.1 | 7.3 |
+| M1 current error after calibration (%) | at most 8 | 0.95 | 1.05 | 0.69 | 1.28 | 1.62 |
+| M1 current error at the reset code (%) | printed | 1.4 | 18.4 | 16.9 | 9.1 | 10.3 |
 | Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.01 | -1.60 | -0.73 | 0.56 | 1.10 |
 | Least iref pin voltage over the whole run, ramp included (V) | at least -0.1 | 0 | 0 | 0 | 0 | 0 |
+| VG1's remaining settling error at the worst bit's decision (half LSBs) | at most 0.5 (own row) | 0.052 | 0.250 | 0.106 | 0.029 | 0.022 |
+| VG1 - VB after calibration (mV) | printed | -0.012 | -0.050 | -0.026 | -0.008 | -0.009 |
+| Bypass on-resistance at code 32 (kohm) | at most 5 (own row) | 2.76 | 3.25 | 2.92 | 2.52 | 2.20 |
 
 Ten fixed-seed mismatch samples of the whole circuit at tt, with cal_fsm in
 d_cosim, all settle in 34 cycles:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Final code | 26 | 29 | 26 | 24 | 26 | 25 | 28 | 26 | 24 | 25 |
-| Error after calibration (%) | 1.35 | 2.66 | 1.95 | 1.73 | 0.56 | 1.41 | 0.53 | 1.09 | 1.16 | 0.65 |
-| Error at the reset code (%) | 7.15 | 6.28 | 4.62 | 6.10 | 6.60 | 6.76 | 7.05 | 5.08 | 5.49 | 5.98 |
+| Final code | 31 | 31 | 27 | 30 | 27 | 27 | 29 | 29 | 25 | 27 |
+| Error after calibration (%) | 1.93 | 1.86 | 0.26 | 0.95 | 2.49 | 1.33 | 3.66 | 0.18 | 1.11 | 0.06 |
+| Error at the reset code (%) | 2.91 | 3.11 | 1.30 | 3.22 | 0.77 | 0.26 | 0.22 | 3.22 | 0.88 | 1.67 |
+| VG1 settling, worst bit (half LSBs) | 0.056 | 0.054 | 0.067 | 0.051 | 0.063 | 0.063 | 0.058 | 0.054 | 0.063 | 0.063 |
 
-The worst error after calibration is 2.66 percent against a limit of 8.
+The worst error after calibration is 3.66 percent against a limit of 8, and
+VG1's worst remaining settling error 0.067 half LSB against 0.5.
 
 The DAC's LSB is one finger of 4 um by 1 um, 0.92 to 1.00 percent of iref, over
 a base of 78 fingers, so the full code gives 1.33 to 1.42 of iref. The
 trim-range bench runs the op-based trim search on ten mismatch samples at
 ss_cold, ff_cold and ff_hot. Its codes lie 18 codes or more inside the nearer
-rail (at least 3, own row), and its current errors are 3.38 percent at most
+rail (at least 3, own row), and its current errors are 4.46 percent at most
 (at most 8, own row).
 
-RB charges Cgs1 and, through Lg and L1, the 7.6 pF input DC block with a time
+RB charges Cgs1 and, through Lg and L1, the 7.7 pF input DC block with a time
 constant of 144 ns at ss_cold. A PMOS switch in bias_dac (two fingers of 1 um
 by 0.13 um in a well of its own at VB) therefore bypasses RB while bits 5 to 2
-are tried. Its on-resistance at code 32 is 3.25 kohm at ss_cold and 2.20 kohm
-at ff_hot (at most 5, own row). VG1's remaining error at each bit's decision
-is a row of the project's own, at most 0.5 half LSB at every corner and in the
-mismatch run. The figures below come from `signoff sim` of the function bench
-at commit bfac64e, with the same views as the tables above, and not from the
-CI run. The design note "Bypass of RB during the search" gives the switch,
-each bit's figure and the switch's cost in S21.
-
-| Parameter | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| VG1's remaining settling error at the worst bit's decision (half LSBs) | at most 0.5 (own row) | 0.049 | 0.242 | 0.101 | 0.022 |
-| VG1 - VB after calibration (mV) | printed | -0.011 | -0.048 | -0.025 | -0.009 |
+are tried. Its on-resistance at code 32 is given in the table above (at most
+5 kohm, own row). VG1's remaining error at each bit's decision is a row of the
+project's own, at most 0.5 half LSB at every corner and in the mismatch run.
+Bits 5 to 2 settle to the reduction's noise floor, and the worst bit is bit 1,
+which settles through RB. The design note "Bypass of RB during the search"
+gives the switch, each bit's figure and the switch's cost in S21.
 
 ![Calibration at tt, ss_cold and ff_hot](plot_calibration.png)
 
@@ -226,18 +225,23 @@ every eighth code and code 63 with the half cell off and on.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least Rollett K, 0.1 to 12 GHz | above 1 | 1.77 | 1.36 | 2.31 | 1.35 | 2.31 |
-| Least K, 0.1 to 20 GHz | none | 1.77 | 1.36 | 2.31 | 1.35 | 2.31 |
+| Least Rollett K, 0.1 to 12 GHz | above 1 | 1.43 | 1.44 | 1.66 | 1.32 | 1.45 |
+| Least K, 0.1 to 20 GHz | none | 1.43 | 1.44 | 1.66 | 1.32 | 1.45 |
 | Least mu, 0.1 to 20 GHz | above 1 (own row) | 1.00001 | 1.00002 | 1.00002 | 1.00001 | 1.00001 |
-| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 46.0 | 54.7 | 43.3 | 53.4 | 40.8 |
+| Least conductance at M2's source where its susceptance crosses zero, to 40 GHz (mS) | above 0 (own row) | 24.3 | 24.0 | 24.1 | 23.8 | 24.5 |
+| Least K in the package stress, 0.1 to 12 GHz | above 1 (own row) | 1.113 | 1.147 | 1.314 | 1.011 | 1.137 |
+| Least mu in the package stress, 0.1 to 20 GHz | printed | 1.00001 | 1.00002 | 1.00002 | 1.00001 | 1.00001 |
 
 Cold parts at the typical and the upper supply run as corners of the crossings
-configuration: the least K is 1.32 at ss, -40 C, 1.2 V, 1.29 at ss, -40 C,
-1.32 V and 1.39 at ff, -40 C, 1.2 V (ff, -40 C, 1.32 V is ff_cold above).
+configuration: the least K is 1.34 at ss, -40 C, 1.2 V, 1.29 at ss, -40 C,
+1.32 V and 1.34 at ff, -40 C, 1.2 V (ff, -40 C, 1.32 V is ff_cold above), and
+the least K in the package stress 1.08, 1.02 and 1.03.
 
-The least K falls at code 63, near 9.4 to 10 GHz, at every corner. The least
-mu lies at 0.1 GHz, where the output port is almost fully reflected, and does
-not change with the code. The cascode's source conductance stays positive at
+The least K falls at code 63 with the half cell on, near 1.5 to 1.7 GHz, at
+every corner but ss_cold, where it lies at 9.4 GHz. The package stress is
+least at the same code near 1.5 to 1.7 GHz. No state with RB bypassed is the
+least at any corner. The least mu lies at 0.1 GHz, where the output port is
+almost fully reflected, and does not change with the code. The cascode's source conductance stays positive at
 every resonance, so L3 never turns M2's input resistance negative.
 
 ![K and mu over every code](plot_stability.png)
@@ -264,8 +268,8 @@ the code, and moves to 1.08 and 1.32 V at -40 and 85 C.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Least S21 at either band (dB) | at least 10 (own row) | 10.88 | 10.63 | 10.63 | 10.63 | 10.63 |
-| Largest change of M1's current (%) | printed | 6.9 | 14.1 | 11.6 | 9.2 | 11.3 |
+| Least S21 at either band (dB) | at least 10 (own row) | 10.82 | 10.57 | 10.57 | 10.58 | 10.58 |
+| Largest change of M1's current (%) | printed | 6.9 | 14.0 | 11.6 | 9.2 | 11.3 |
 
 A system that must hold the gain over a supply or temperature change should
 calibrate again, because the DAC cells' VSD and M1's VDS follow the supply.
@@ -276,10 +280,11 @@ Three crossings of the process, supply, temperature and passive ranges that
 the five corners leave out run as corners of their own with the short
 benches: ss at 1.08 V and 85 C with bcs passives, ff at 1.32 V and 85 C with
 wcs passives, and ff at 1.08 V and 85 C. Every row is met there. The least S21
-is 10.25 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
-10.13 dB there, the greatest S11 -10.8 dB and the greatest NF 3.96 dB. The
-replica's ratio stays within 1.14 percent and the comparator's trip point
-within 1.07 percent. doc/crossings.rst holds the table, written by
+is 10.19 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
+10.07 dB there, the greatest S11 -10.5 dB and the greatest NF 4.16 dB. The
+drift row's least S21 is 10.20 dB at ss with bcs passives. The replica's ratio
+stays within 1.14 percent and the comparator's trip point within 1.07 percent.
+doc/crossings.rst holds the table, written by
 tools/crossings_table.py from the crossings run of the same CI run. The cold
 corners at 1.2 and 1.32 V run the stability rows alone.
 
@@ -299,11 +304,11 @@ with the transistors' S21 at the code of their own trim search.
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Transistors' code / model's code | none | 28 / 27 | 39 / 40 | 39 / 38 | 20 / 19 | 20 / 17 |
-| Model S21 at 2.44 GHz (dB) | none | 15.53 | 12.96 | 10.99 | 16.93 | 15.03 |
-| Model S21 at 5.2 GHz (dB) | none | 12.28 | 12.45 | 10.62 | 13.02 | 11.28 |
-| S21 difference at 2.44 GHz (dB) | at most 1 | 0.024 | 0.012 | 0.007 | 0.034 | 0.096 |
-| S21 difference at 5.2 GHz (dB) | at most 1 | 0.024 | 0.014 | 0.010 | 0.030 | 0.089 |
-| Model NF at 2.44 / 5.2 GHz (dB) | none | 2.93 / 2.69 | 2.90 / 2.20 | 4.10 / 3.42 | 2.06 / 2.15 | 3.03 / 3.30 |
+| Model S21 at 2.44 GHz (dB) | none | 15.33 | 12.98 | 11.02 | 16.37 | 14.43 |
+| Model S21 at 5.2 GHz (dB) | none | 12.22 | 12.37 | 10.56 | 13.00 | 11.25 |
+| S21 difference at 2.44 GHz (dB) | at most 1 | 0.024 | 0.012 | 0.006 | 0.036 | 0.100 |
+| S21 difference at 5.2 GHz (dB) | at most 1 | 0.024 | 0.014 | 0.010 | 0.032 | 0.092 |
+| Model NF at 2.44 / 5.2 GHz (dB) | none | 3.05 / 2.65 | 3.07 / 2.16 | 4.31 / 3.38 | 2.12 / 2.12 | 3.11 / 3.27 |
 
 Because the model and the transistors are read in the same state, they differ
 only through the code.
@@ -394,24 +399,25 @@ ff_hot.
 
 | Item | Figure | Aim | Reason |
 |---|---|---|---|
-| S21 at both centres over the corners and crossings, with the application circuit | 10.997 dB at 2.44 GHz (ss_hot), 10.25 dB at 5.2 GHz (ss with bcs passives) | 11 dB | three attempts recorded in doc/notes/gain-aims-with-feeds.md; the transistors' gain at the slow hot corners and the input match bound it |
-| Least S21 over 2.400 to 2.4835 GHz | 9.13 dB (ss_hot) | 10 dB; the specification sets 10 dB at the band centre | the lower band peaks near 2.38 GHz at tt and falls across the band at the wcs capacitors |
-| Spread of S21 at 2.44 GHz over the corners | 5.97 dB | 4 dB | centring the lower band on 2.44 GHz took S21 at 5.2 GHz at ss with bcs passives below 10 dB |
+| S21 at 5.2 GHz over the corners and crossings, with the application circuit | 10.19 dB (ss with bcs passives), 10.56 dB over the five corners (ss_hot) | 11 dB | three attempts and the exposed pad's tuning recorded in doc/notes/gain-aims-with-feeds.md; the transistors' gain at 5.2 GHz at the slow hot corners and the input match bound it. At 2.44 GHz the aim is met (11.02 dB at ss_hot) |
+| Least S21 over 2.400 to 2.4835 GHz | 9.12 dB (ss_hot) | 10 dB; the specification sets 10 dB at the band centre | the lower band peaks near 2.39 GHz at tt and falls across the band at the wcs capacitors |
+| Spread of S21 at 2.44 GHz over the corners | 5.38 dB | 4 dB | centring the lower band on 2.44 GHz took S21 at 5.2 GHz at ss with bcs passives below 10 dB |
 | IIP3 at ff_cold | -10.7 dBm (core before the application circuit) | -10 dBm stretch, set at tt only | not run in CI; recorded by `make linearity-corners` at commit 31c8148 |
 
 The RF core is not drawn. Its coils are the lumped Q = 10 model, since the kit
 has no inductor model for ngspice, and its wiring is estimated: 50 pH in M1's
-source, in M2's gate loop and at M2's drain. The comparator's trip point at
-ss_cold is 0.40 percentage points inside its bound, and S21 over 5.15 to
-5.35 GHz at ss_hot 0.04 dB above its own row.
+source, in M2's gate loop, at M2's drain and in the return of the series RC at
+M2's gate. The comparator's trip point at ss_cold is 0.40 percentage points
+inside its bound, S21 over 5.15 to 5.35 GHz at ss_hot 0.03 dB above its own
+row, and K in the package stress 0.011 above 1 at ff_cold.
 
 ## Verification
 
 Every figure above, unless a table names another run, comes from one
-`bash .ci/run` on a clean clone of commit cfa984f with the shared lock beside
-it and an empty HOME. It exited 0 after 1629 s (27 minutes) on the 8 cores of
-the development machine, and 446 tests passed. Each configuration ended
-SIGNOFF PASS.
+`bash .ci/run` on a clean clone of commit a80e5cd with the shared lock beside
+it and an empty HOME. It exited 0 after 1402 s (23 minutes) on the 8 cores of
+the development machine, and 533 tests passed. Each configuration ended
+SIGNOFF PASS, and lna met its 34 rows.
 
 | Configuration | Contents | Verdict |
 |---|---|---|
@@ -426,9 +432,9 @@ Each was caught by the check it names:
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | s21_5g2 row, 8.27 dB at ss_hot, all five corners below 10 dB |
-| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um | s21_2g44 row, 8.99 dB at ss_hot |
-| tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | model_s21_2g44 row, 2.49 dB at ff_cold, three corners above 1 dB |
+| tests/faults/ls_decimal.patch | Ls entered as 0.37 nH instead of 0.037 nH | s21_5g2 row, 8.78 dB at ss_hot, three corners below 10 dB |
+| tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um | s21_2g44 row, 8.76 dB at ss_hot |
+| tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | model_s21_2g44 row, 2.67 dB at ff_cold, three corners above 1 dB |
 | tests/faults/fsm_sense.patch | the trial bit cleared when cmp is low instead of high | logic_failures row, 310 failures |
 | tests/faults/replica_pattern.patch | the replica's finger pattern typed abbaabab instead of abbaabba | LVS of the replica |
 
@@ -437,23 +443,24 @@ folder's creation to its last output:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| function | 5 corners | 646 to 703 s |
-| linearity | tt | 577 s |
-| calibration | 10 mismatch samples | 282 to 399 s |
-| stability | 5 corners | 109 to 182 s |
-| flow | once, 2 threads | 110 s |
-| comparator_offset | 5 corners | 61 to 69 s |
-| model | 5 corners | 34 to 69 s |
-| drift | 5 corners | 20 to 32 s |
-| sparam | 5 corners | 9 to 15 s |
-| noise | 5 corners | 9 to 13 s |
-| trim_range | 30 mismatch samples | 6 to 14 s |
+| function | 5 corners | 492 to 534 s |
+| linearity | tt | 418 s |
+| calibration | 10 mismatch samples | 265 to 318 s |
+| stability | 5 corners | 137 to 234 s |
+| flow | once, 2 threads | 156 s |
+| comparator_offset | 5 corners | 48 to 54 s |
+| model | 5 corners | 28 to 48 s |
+| drift | 5 corners | 18 to 25 s |
+| sparam | 5 corners | 8 to 13 s |
+| noise | 5 corners | 8 to 12 s |
+| trim_range | 30 mismatch samples | 7 to 14 s |
+| bypass | 5 corners | 1 to 4 s |
 | logic | once | under 5 s |
 
 CI ran the four short configurations, the layout rules and the tests side by
 side first (crossings on three cores, comparator on two, bias_dac, replica
-and the tests on one each), which ended 287 s after CI started. signoff/lna.toml
-then ran alone on all eight cores: its rows took 1156 s and its planted
-faults 185 s. The five function runs and the ten calibration samples are
+and the tests on one each), which ended 271 s after CI started. signoff/lna.toml
+then ran alone on all eight cores: its rows took 1018 s and its planted
+faults 112 s. The five function runs and the ten calibration samples are
 still about two thirds of the lna configuration's CPU time. The design note
 "CI's wall time" gives the steps that brought CI from 34 to 27 minutes.

@@ -62,8 +62,11 @@ with the gate-loop wiring at twice its estimate (ss_cold at 1.32 V). Its S21
 agrees with the sparam bench within 0.0003 dB. The search from these values
 with S11 held to -10.5 dB and K to 1.25 gains 0.08 dB over the upper band
 only by giving up 0.9 dB at 2.44 GHz, so the committed values stand. K and mu
-over every code, the search's states with RB bypassed included, come from the
-stability bench in CI and are given in the datasheet.
+The CI run of commit a80e5cd gives the least K over every code, the search's
+states with RB bypassed included, as 1.32 (ff_cold, code 63 with the half cell
+on, 1.6 GHz) over the five corners and 1.29 at ss_cold at 1.32 V, with mu at
+1.00001 or more. NF rose to 4.31 dB at 2.44 GHz at ss_hot (4.10 dB before),
+within the specification's 5 dB.
 
 ## Package stress
 
@@ -71,5 +74,9 @@ The stress case puts 40 pH between the pad and the board and k = 0.5 between
 the bonds (90 pH shared), with the gate-loop wiring back at its 50 pH
 estimate, one stress at a time. The stability bench runs it after the main
 sweep on every eighth code and code 63, both with the half cell on and with
-the replica on, at every corner it runs. Its least K is printed as
-`k_stress_min`.
+the replica on, at every corner it runs, and prints its least K as
+`k_stress_min`. In the CI run of commit a80e5cd it is 1.011 at ff_cold (code
+63 with the half cell on, 1.6 GHz), 1.02 and 1.03 at ss_cold at 1.32 V and
+ff_cold at 1.2 V, 1.08 at ss_cold at 1.2 V and 1.11 or more at the other four
+corners. It holds, so it is a row of the project's own in both
+configurations.

@@ -52,3 +52,19 @@ bias_dac, replica and comparator):
 
 The upper band's aim is met and is kept as a row of the project's own. The
 other three stay on the pending list with these figures.
+
+## With the exposed pad
+
+The exposed pad's shared 50 pH took the least S21 over 5.15 to 5.35 GHz at
+ss_hot to 9.82 dB, and the series RC that damps M2's gate loop costs about
+0.1 dB more at 5.2 GHz. The networks were tuned again with `make tune` (design
+note "The exposed pad and the gate loop"), holding S11 at the centres within
+-10.5 dB and K above 1.2. In the CI run of commit a80e5cd (schematic core,
+extracted blocks, RB's bypass in bias_dac) the least S21 at 2.44 GHz is
+11.02 dB (ss_hot), which meets the aim, and at 5.2 GHz 10.19 dB (ss with bcs
+passives) and 10.56 dB over the five corners (ss_hot). The least S21 over
+5.15 to 5.35 GHz is 10.03 dB (ss_hot) and over 2.400 to 2.4835 GHz 9.12 dB
+(ss_hot), and S21 at 2.44 GHz spreads 5.38 dB over the corners and crossings.
+The search from these values gains 0.08 dB over the upper band only by giving
+up 0.9 dB at 2.44 GHz.
+
