@@ -37,7 +37,7 @@ xrsd sd vss vss rsil w=10u l=0.5u b=0 ; 1.25 ohm, the shortest rsil, for the 1.1
 
 * cd and rb
 xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode's 1/gm
-* rb also charges the 7.6 pF input dc block through lg and l1, which are short at dc,
+* rb also charges the 7.7 pF input dc block through lg and l1, which are short at dc,
 * so vg1 settles with about 92 ns at tt and 144 ns at ss_cold
 xrb vb vg1 vss rhigh w=1u l=7.4u b=0 ; 11 kohm keeps rf off the bias
 

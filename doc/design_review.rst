@@ -370,9 +370,9 @@ entry says otherwise.
        ss_cold, ff_cold and ff_hot and records each corner's worst code
        margin and current error, beside the worst of the rows' 10 samples,
        in "Calibrated gain over mismatch (model)", section "Trim range over
-       mismatch samples (transistors)". At commit 5c6a201 the worst were 15 codes from a
-       rail (ff_cold) and 6.06 percent (ff_hot), against 18 codes and
-       3.38 percent over the first 10.
+       mismatch samples (transistors)". At commit a80e5cd the worst were
+       15 codes from a rail (ff_cold) and 4.76 percent (ff_hot), against
+       18 codes and 4.46 percent over the first 10.
      - ``make trim-range-40`` (outside CI) and its record
    * - N1
      - On a fresh clone with an empty HOME, ``make test`` stopped at "No

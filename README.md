@@ -87,11 +87,12 @@ rail, 4.46 percent worst current error), K cold at 1.2 and 1.32 V (1.29 at
 least) and the drift after calibration (10.57 dB at least). The model's
 1000-draw yield run is recorded in doc/model_yield.rst and the linearity over
 the corners in doc/linearity.rst. Beside the yield run stands the trim range
-over 40 mismatch samples (`make trim-range-40`). The aim of 11 dB of S21 is
-met at 2.44 GHz and not at 5.2 GHz (10.19 dB at ss with bcs passives). Not
-reached either are 10 dB over the whole lower band (9.12 dB at ss_hot) and a
-lower band centred on 2.44 GHz with a spread of 4 dB over the corners
-(5.38 dB). The datasheet gives the reasons, and signoff/pending lists them.
+over 40 mismatch samples (`make trim-range-40` at commit a80e5cd), at worst
+15 codes from the nearer rail (ff_cold) and a current error of 4.76 percent
+(ff_hot). The aim of 11 dB of S21 is met at 2.44 GHz and not at 5.2 GHz
+(10.19 dB at ss with bcs passives). Not reached either are 10 dB over the
+whole lower band (9.12 dB at ss_hot) and a lower band centred on 2.44 GHz
+with a spread of 4 dB over the corners (5.38 dB). The datasheet gives the reasons, and signoff/pending lists them.
 The same CI run took 23 minutes on 8 cores, inside CI's aim of 30.
 
 ## Fresh machine

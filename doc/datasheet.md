@@ -193,7 +193,9 @@ a base of 78 fingers, so the full code gives 1.33 to 1.42 of iref. The
 trim-range bench runs the op-based trim search on ten mismatch samples at
 ss_cold, ff_cold and ff_hot. Its codes lie 18 codes or more inside the nearer
 rail (at least 3, own row), and its current errors are 4.46 percent at most
-(at most 8, own row).
+(at most 8, own row). Over 40 samples (`make trim-range-40` at commit a80e5cd,
+recorded in doc/model_yield.rst) the worst are 15 codes from the nearer rail
+(ff_cold) and 4.76 percent (ff_hot).
 
 RB charges Cgs1 and, through Lg and L1, the 7.7 pF input DC block with a time
 constant of 144 ns at ss_cold. A PMOS switch in bias_dac (two fingers of 1 um

@@ -1,7 +1,7 @@
 # Bypass of RB during the search
 
 RB (rhigh, 11 kohm nominal) carries VB to M1's gate and keeps RF off the bias.
-It also charges Cgs1 and, through Lg and L1, the 7.6 pF input DC block, so VG1
+It also charges Cgs1 and, through Lg and L1, the 7.7 pF input DC block, so VG1
 follows a new trial code with a time constant of about 92 ns at tt and 144 ns
 at ss_cold. A PMOS switch in bias_dac shorts RB while bits 5 to 2 are tried.
 It opens on the clock edge that sets bit 1's trial, so bits 1 and 0 settle
