@@ -421,6 +421,16 @@ entry says otherwise.
        the calibrated state is printed.
      - function (``vg1_vb`` stretch row, ``current_error``); logic bench
        (``bypass`` at reset, at each bit and after done)
+   * - Q4
+     - The modes' wake-up figure used the old 4.5 pF block. With 7.7 pF, VG1
+       from 0 V takes about 0.55 us at tt and 0.86 us at ss_cold through RB
+       alone, against the 1 us aim, and a bypass tied to cal_en would be open
+       at wake-up.
+     - low
+     - cal_fsm's bypass output is a register of its own, so that the enable
+       mode can close the bypass for two cycles after rx_en takes effect. The
+       enable mode is not built yet.
+     - not built; signoff/pending lists it (wake_bypass)
    * - Q5
      - The plan and the VG1 note counted 39 cycles to done with WAIT = 4.
        cal_fsm spends one edge in START, so done comes on the 34th edge
