@@ -1,5 +1,6 @@
 * cascode core with the common-gate coil l3
 .subckt lna_core rfin rfout vg1 vg2 vdd_rf vss vss_ls
+* the networks' coils and capacitors, ls and the series rc at m2's gate are sized by make tune
 
 * input dc block, 7.7 pF, part of the 2.44 GHz match
 xcin rfin nin cap_cmim w=71.39u l=71.39u
