@@ -29,9 +29,9 @@ xm1_14 d1 vg1 s1 0 sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_15 d1 vg1 s1 0 sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 xm1_16 d1 vg1 s1 0 sg13_lv_nmos w=8u l=0.25u ng=4 rfmode=1
 
-* m1's source path at dc, ls (0.051 nh at 1.04 ohm per nh) with its strap to vss_ls,
-* 0.069 ohm, a sixteenth of the replica's 1.1 ohm aim
-rls s1 0 0.069
+* m1's source path at dc, ls (0.037 nh at 1.04 ohm per nh) with its strap to vss_ls,
+* 0.055 ohm, a sixteenth of the replica's 0.87 ohm aim
+rls s1 0 0.055
 
 * m2, 16 x 4 fingers of 6.4 um by 0.13 um, gate at vg2 through l3 and r2 at dc
 xm2_1 d2 vg2 d1 0 sg13_lv_nmos w=25.6u l=0.13u ng=4 rfmode=1

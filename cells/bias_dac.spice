@@ -33,7 +33,7 @@ xmd2 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd3 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmd4 vb vb sd vss sg13_lv_nmos w=2u l=0.25u ng=1
 * same source resistor as the sensing replica, 16 x the dc resistance of m1's source path
-xrsd sd vss vss rsil w=10u l=0.5u b=0 ; 1.25 ohm, the shortest rsil, for the 1.1 ohm aim
+xrsd sd vss vss rsil w=10u l=0.5u b=0 ; 1.25 ohm, the shortest rsil, for the 0.87 ohm aim
 
 * cd and rb
 xcd vb vss cap_cmim w=50u l=50u ; 3.75 pF, vb settles in a few ns with the diode's 1/gm

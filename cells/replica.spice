@@ -7,8 +7,8 @@ xmr2 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmr3 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 xmr4 dr vg1 sr vss sg13_lv_nmos w=2u l=0.25u ng=1
 
-* 16 x the dc resistance of m1's source path, ls (0.053 ohm) and its strap (0.016 ohm)
-* the shortest rsil is 0.15 ohm over the 1.1 ohm aim, 75 uV at 0.5 ma, under 0.1 % of current
+* 16 x the dc resistance of m1's source path, ls (0.039 ohm) and its strap (0.016 ohm)
+* the shortest rsil is 0.38 ohm over the 0.87 ohm aim, 190 uV at 0.5 ma, about 0.2 % of current
 xrs sr vss vss rsil w=10u l=0.5u b=0 ; 1.25 ohm
 
 * cascode, four m2 fingers of 6.4 um x 0.13 um

@@ -43,3 +43,17 @@ under 0.07 percent of current. `signoff run signoff/replica.toml` gives the
 same three figures on the extraction (limit 1.5 percent), with DRC and LVS
 clean, and `signoff run signoff/bias_dac.toml` passes with a largest step of
 1.016 LSB.
+
+## Ls at 0.037 nH
+
+The exposed pad's tuning took Ls to 0.037 nH (0.039 ohm at DC), so M1's source
+path is 0.055 ohm with its strap and the aim for both replicas is 0.87 ohm.
+The shortest rsil stays, 0.38 ohm over the aim, which raises the replica's
+source by about 190 uV at 0.5 mA, about 0.2 percent of current. The
+replica_ratio testbench now stands in for M1's source with 0.055 ohm. With
+it, `signoff sim signoff/replica.toml replica_ratio` gives 0.75 to 0.78
+percent at tt, ss_cold and ff_hot, and `signoff sim signoff/crossings.toml
+replica_ratio` 0.81 to 1.20 percent at the three crossings (extracted
+replica, commit 11a8f25 with the stand-in changed), within 1.5 percent. The
+drawn RF core settles the replica's source once (DR14) and takes this
+resistor with it.
