@@ -18,7 +18,8 @@ Only `SIGNOFF PASS`, the last line of the project's sign-off, means signed off
 ```
  rfin -> input network (dual band, notch) -> M1 gate (VG1)    bias_dac: PMOS cells mirroring the reference diode,
                                               M1 -- Ls -- vss_ls         base + 6 binary + half-LSB cells,
-                                              M2 (gate: L3, R3, C3, R2)  diode replica of M1 (1:16), CD, RB, RB's bypass
+                                              M2 (gate: L3, R3, C3, R2,  diode replica of M1 (1:16), CD, RB, RB's bypass
+                                               series RC)
  rfout <- output network (dual band, notch) <- M2 drain       cascode_bias: rppd divider -> VG2
            vdd_rf decoupling at the top of Ld (100 pF bare, 50 pF damped), vdd decoupling (20 pF bare, 20 pF damped)
 
@@ -163,7 +164,7 @@ check that must fail. The datasheet lists what caught each one in the CI run.
 
 | Patch | Slip | Configuration | Must fail |
 |---|---|---|---|
-| tests/faults/ls_decimal.patch | Ls entered as 0.51 nH instead of 0.051 nH | signoff/lna.toml | the s21_5g2 row |
+| tests/faults/ls_decimal.patch | Ls entered as 0.37 nH instead of 0.037 nH | signoff/lna.toml | the s21_5g2 row |
 | tests/faults/decoupling_decimal.patch | the bare vdd_rf decoupling capacitor drawn 25.8 um wide instead of 258 um, a tenth of its 100 pF | signoff/lna.toml | the s21_2g44 row |
 | tests/faults/m1_length.patch | M1's fingers drawn at 0.13 um instead of 0.25 um | signoff/lna.toml | the model_s21_2g44 row |
 | tests/faults/fsm_sense.patch | the trial bit cleared on the wrong comparator sense | signoff/lna.toml | the logic_failures row |
@@ -184,7 +185,7 @@ wall time, and fails on any verdict other than `SIGNOFF PASS` or
 | Cell | File | Contents | View in the sign-off |
 |---|---|---|---|
 | coil | cells/coil.spice | Rs in series with L in parallel with Rp, Q = 10 at 2.44 and 5.2 GHz, 1.04 ohm per nH at DC | schematic |
-| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.051 nH, returning on vss_ls), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.085 nH) with R3 (8.5 ohm), C3 (72 pF), R2, the input and output networks with their notches, DC blocks, 50 pH of wiring in M1's source, M2's gate loop and M2's drain, the vdd_rf decoupling | schematic with estimated wire loads |
+| lna_core | cells/lna_core.spice | M1 (64 fingers of 2 um by 0.25 um), Ls (0.037 nH, returning on vss_ls), M2 (64 fingers of 6.4 um by 0.13 um), L3 (0.098 nH) with R3 (8.5 ohm), C3 (101 pF), R2, a series RC at M2's gate (31 ohm, 0.59 pF), the input and output networks with their notches, DC blocks, 50 pH of wiring in M1's source, M2's gate loop, the series RC's return and M2's drain, the vdd_rf decoupling | schematic with estimated wire loads |
 | cascode_bias | cells/cascode_bias.spice | rppd divider, VG2 = 0.98 vdd | schematic |
 | bias_dac | cells/bias_dac.spice | PMOS cells on the reference diode's gate, one 4 um by 1 um finger an LSB: base cell (78 fingers), binary cells (1 to 32 fingers), half-LSB cell (2 um), diode replica of M1 with rsil (1.25 ohm) in its source, CD, RB, RB's bypass (a PMOS of two 1 um by 0.13 um fingers in a well of its own at VB) | extracted layout (layout/bias_dac.py) |
 | replica | cells/replica.spice | four M1 fingers, rsil (1.25 ohm) in the source, four M2 fingers at VG2, PMOS enable switch | extracted layout (layout/replica.py) |
