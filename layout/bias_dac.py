@@ -4,14 +4,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from common import Block
 
-UNIT = {"w": "4u", "l": "1u", "ng": 1}
-HALF = {"w": "2u", "l": "1u", "ng": 1}
 UNIT_HEIGHT, HALF_HEIGHT = 4.0, 2.0
-DIODE = {"w": "2u", "l": "0.25u", "ng": 1}
+DIODE = (2.0, 0.25)
 RSIL = {"w": "10u", "l": "0.5u"}
 RB = {"w": "1u", "l": "7.4u"}
 CD = {"w": "50u", "l": "50u"}
-BYPASS = {"w": "2u", "l": "0.13u", "ng": 2}
+BYPASS = (2.0, 0.13, 2)
 
 # net, gate port, total width and fingers of each switch, bottom to top
 SWITCHES = [("n5", "b5_n", 38.4, 6), ("n4", "b4_n", 19.2, 3), ("n3", "b3_n", 9.6, 2), ("n2", "b2_n", 4.8, 1),
@@ -51,6 +49,7 @@ DRAIN_LEFT["vb"] = VB_LEFT
 
 SWITCH_X, SWITCH_Y = -13.2, 6.0
 SWITCH_TIE = "n3"
+VSS_VIAS = ("Via1", "Via2", "Via3")
 LABEL_X = SWITCH_X - 2.0
 NTAP_BOTTOM, NTAP_TOP = -2.6, (ROWS - 1) * PITCH_Y + UNIT_HEIGHT + 0.9
 PTAP_Y = -4.4
@@ -68,13 +67,6 @@ def base(row):
 
 def column_x(column):
     return (column + sum(column >= tie for tie in TIE_COLUMNS)) * PITCH_X
-
-
-def via_stack(cuts, x1, y1, x2, y2):
-    """At most three cuts across, as larger arrays need a wider space."""
-    middle = (x1 + x2) / 2
-    for cut in cuts:
-        block.cuts(cut, max(x1, middle - 0.555), y1, min(x2, middle + 0.555), y2)
 
 
 def track(row, net):
@@ -111,25 +103,27 @@ for step, slot in enumerate(band, 1):
 # units and dummies
 pads = {}
 for (row, column), net in slots.items():
-    x0, y0 = column_x(column), base(row)
+    y0 = base(row)
     height = HALF_HEIGHT if net == "nh" else UNIT_HEIGHT
-    block.place("pmos", x0, y0, **(HALF if net == "nh" else UNIT))
-    block.rect("Metal1", x0 + 0.07, y0 + RAIL[1] - 0.05, x0 + 0.23, y0)
+    unit = block.mos("pmos", column_x(column), y0, height, 1.0)
+    poly = unit.gate(0)
+    unit.extend(0, y0 + RAIL[1] - 0.05)
     if net == "dummy":
-        block.rect("Metal1", x0 + 1.45, y0 + RAIL[1] - 0.05, x0 + 1.61, y0)
-        block.rect("GatPoly", x0 + 0.34, y0 - 0.6, x0 + 1.34, y0 - 0.1)
-        block.cuts("Cont", x0 + 0.34, y0 - 0.6, x0 + 1.34, y0 - 0.3, enclosure=(0.07, 0.07))
+        unit.extend(1, y0 + RAIL[1] - 0.05)
+        block.rect("GatPoly", poly[0], y0 - 0.6, poly[1], y0 - 0.1)
+        block.cuts("Cont", poly[0], y0 - 0.6, poly[1], y0 - 0.3, enclosure=(0.07, 0.07))
         continue
-    block.rect("GatPoly", x0 + 0.34, y0 + height, x0 + 1.34, y0 + IREF_LINE[1] + 0.02)
-    block.cuts("Cont", x0 + 0.34, y0 + IREF_LINE[0], x0 + 1.34, y0 + IREF_LINE[1], enclosure=(0.07, 0.05))
+    block.rect("GatPoly", poly[0], unit.top, poly[1], y0 + IREF_LINE[1] + 0.02)
+    block.cuts("Cont", poly[0], y0 + IREF_LINE[0], poly[1], y0 + IREF_LINE[1], enclosure=(0.07, 0.05))
+    drain = unit.centre(1)
     via = y0 + height / 2
     low, high = track(row, net)
-    block.cuts("Via1", x0 + 1.4, via - 0.145, x0 + 1.66, via + 0.145, enclosure=(0.035, 0.05))
+    unit.tap(1, via - 0.145, via + 0.145)
     jog = (min(via - 0.145, low), max(via + 0.145, high))
     grow = max(0.0, 0.6 - (jog[1] - jog[0])) / 2
-    block.rect("Metal2", x0 + 1.4, jog[0] - grow, x0 + 1.66, jog[1] + grow)
-    block.cuts("Via2", x0 + 1.4, low, x0 + 1.66, high, enclosure=(0.035, 0.05))
-    pads.setdefault((row, net), []).append(x0 + 1.53)
+    block.rect("Metal2", drain - 0.13, jog[0] - grow, drain + 0.13, jog[1] + grow)
+    block.via_column(drain, low, high, "Via2")
+    pads.setdefault((row, net), []).append(drain)
 
 # implant over each row, so that no gap is left between the units, and well ties between them
 for row in range(ROWS):
@@ -182,38 +176,32 @@ for (row, net), xs in pads.items():
 # switches in a column left of the trunks
 y = SWITCH_Y
 for net, gate, width, fingers in SWITCHES:
-    finger = width / fingers
-    block.place("pmos", SWITCH_X, y, w=f"{width}u", l="0.13u", ng=fingers)
-    strips = [SWITCH_X + 0.15 + 0.51 * index for index in range(fingers + 1)]
-    gates = [SWITCH_X + 0.405 + 0.51 * index for index in range(fingers)]
+    switch = block.mos("pmos", SWITCH_X, y, width, 0.13, fingers)
 
     # sources down to a bar that runs under the trunks to their own
     trunk = DRAIN_LEFT[net]
-    for x in strips[::2]:
-        block.rect("Metal1", x - 0.08, y - 0.5, x + 0.08, y)
-    block.rect("Metal1", strips[0] - 0.08, y - 0.5, trunk[1], y - 0.22)
+    for index in range(0, fingers + 1, 2):
+        switch.extend(index, y - 0.5)
+    block.rect("Metal1", switch.strip(0)[0], y - 0.5, trunk[1], y - 0.22)
     block.cuts("Via1", trunk[0], y - 0.5, trunk[1], y - 0.22, enclosure=(0.05, 0.045))
     reach[net].append(("left", y - 0.5, y - 0.22))
 
     # drains on a metal2 bar into the vb trunk
-    middle = y + finger / 2
-    for x in strips[1::2]:
-        block.cuts("Via1", x - 0.13, middle - 0.145, x + 0.13, middle + 0.145, enclosure=(0.035, 0.05))
-    block.rect("Metal2", strips[1] - 0.13, middle - 0.145, VB_LEFT[1], middle + 0.145)
+    middle = (y + switch.top) / 2
+    for index in range(1, fingers + 1, 2):
+        switch.tap(index, middle - 0.145, middle + 0.145)
+    block.rect("Metal2", switch.centre(1) - 0.13, middle - 0.145, VB_LEFT[1], middle + 0.145)
     reach["vb"].append(("left", middle - 0.145, middle + 0.145))
 
     # gates on a poly bar, labelled at the left edge
-    top = y + finger
-    block.rect("GatPoly", gates[0] - 0.15, top + 0.16, gates[-1] + 0.15, top + 0.51)
-    for x in gates:
-        block.rect("Cont", x - 0.08, top + 0.28, x + 0.08, top + 0.44)
-    block.rect("Metal1", LABEL_X, top + 0.23, gates[-1] + 0.13, top + 0.49)
-    block.label("Metal1", gate, LABEL_X, top + 0.23, LABEL_X + 1.0, top + 0.49)
-    y = top + 1.3
+    bar = switch.gate_contacts()
+    block.rect("Metal1", LABEL_X, bar.bottom, bar.left, bar.top)
+    block.label("Metal1", gate, LABEL_X, bar.bottom, LABEL_X + 1.0, bar.top)
+    y = switch.top + 1.3
 
     # well tie halfway up the column, on a metal1 line under the trunks to vdd
     if net == SWITCH_TIE:
-        block.place("ntap1", SWITCH_X, y, w=f"{VDD_LEFT[0] + 0.5 - SWITCH_X:.2f}u", l="1u")
+        block.tie("ntap1", SWITCH_X, y, VDD_LEFT[0] + 0.5 - SWITCH_X, 1.0)
         block.rect("Metal1", SWITCH_X + 0.3, y + 0.2, VDD_LEFT[1], y + 0.8)
         y += 2.0
 
@@ -230,12 +218,12 @@ for trunk in (IREF_LEFT, IREF_RIGHT):
 for trunk in (VDD_LEFT, VDD_RIGHT):
     block.rect("Metal1", trunk[0], NTAP_BOTTOM, trunk[1], NTAP_TOP + 1.0)
     block.rect("Metal2", trunk[0], NTAP_BOTTOM, trunk[1], NTAP_TOP + 1.0)
-    via_stack(["Via1"], trunk[0], NTAP_BOTTOM + 0.2, trunk[1], NTAP_TOP + 0.8)
+    block.stack(("Via1",), trunk[0], NTAP_BOTTOM + 0.2, trunk[1], NTAP_TOP + 0.8, across=3)
 
 # well ties along the bottom and the top, one well over the switches and the array
 ntap_left, ntap_right = SWITCH_X - 0.5, VDD_RIGHT[1]
 for y in (NTAP_BOTTOM, NTAP_TOP):
-    block.place("ntap1", ntap_left, y, w=f"{ntap_right - ntap_left:.2f}u", l="1u")
+    block.tie("ntap1", ntap_left, y, ntap_right - ntap_left, 1.0)
     block.rect("Metal1", ntap_left + 0.3, y + 0.2, ntap_right, y + 0.8)
 well_left, well_right = SWITCH_X - 0.8, ARRAY_RIGHT
 hole = (column_x(HOLE_COLUMNS[0]), base(HOLE_ROWS[0] - 1) + UNIT_HEIGHT + 0.31,
@@ -248,19 +236,16 @@ block.rect("NWell", hole[2], hole[1], well_right, hole[3])
 # diode replica at the centre: dummy, four fingers, dummy
 centre_x = column_x(CENTRE_COLUMN) + 0.84
 centre_y = base(CENTRE_ROW) + UNIT_HEIGHT / 2
-fingers = [centre_x - 3.84 + 1.35 * index for index in range(6)]
 bottom, top = centre_y - 1.0, centre_y + 1.0
-for x0 in fingers:
-    block.place("nmos", x0, bottom, **DIODE)
-    block.rect("GatPoly", x0 + 0.315, top + 0.16, x0 + 0.615, top + 0.5)
-    block.rect("Cont", x0 + 0.385, top + 0.27, x0 + 0.545, top + 0.43)
+fingers = [block.mos("nmos", centre_x - 3.84 + 1.35 * index, bottom, *DIODE) for index in range(6)]
+for finger in fingers:
+    finger.gate_head(0, top + 0.16, top + 0.5, top + 0.35)
 
 # gates and drains on one metal2 line, which rises to vb's track in the row above
-for x0 in fingers[1:-1]:
-    block.rect("Metal1", x0 + 0.7, top, x0 + 0.86, top + 0.5)
-    block.rect("Metal1", x0 + 0.315, top + 0.2, x0 + 0.86, top + 0.5)
-    block.cuts("Via1", x0 + 0.315, top + 0.2, x0 + 0.86, top + 0.5, enclosure=(0.05, 0.055))
-block.rect("Metal2", fingers[1] + 0.315, top + 0.2, fingers[-2] + 0.86, top + 0.5)
+for finger in fingers[1:-1]:
+    finger.extend(1, top + 0.5)
+    block.cuts("Via1", finger.middle(0) - 0.15, top + 0.2, finger.strip(1)[1], top + 0.5, enclosure=(0.05, 0.055))
+block.rect("Metal2", fingers[1].middle(0) - 0.15, top + 0.2, fingers[-2].strip(1)[1], top + 0.5)
 riser = centre_x - 0.145
 low, high = track(RING_ROWS[-1], "vb")
 block.rect("Metal2", riser, top + 0.2, riser + 0.29, high)
@@ -270,39 +255,36 @@ block.cuts("Via2", riser, low, riser + 0.29, high)
 rsil_x, rsil_y = centre_x - 5.0, bottom - 1.71
 block.place("rsil", rsil_x, rsil_y, **RSIL)
 block.rect("Metal1", rsil_x + 0.02, rsil_y + 0.57, rsil_x + 9.98, bottom - 0.5)
-for x0 in fingers[1:-1]:
-    block.rect("Metal1", x0 + 0.07, bottom - 0.55, x0 + 0.23, bottom)
+for finger in fingers[1:-1]:
+    finger.extend(0, bottom - 0.55)
 
 # substrate tie under the resistor, with vss taken up to metal4
 tap = (centre_x - 6.6, rsil_y - 1.9, centre_x + 6.6, rsil_y - 1.1)
-block.place("ptap1", tap[0], tap[1], w=f"{tap[2] - tap[0]:.2f}u", l="0.8u")
+block.tie("ptap1", tap[0], tap[1], tap[2] - tap[0], 0.8)
 plate = (rsil_x + 0.02, tap[1] + 0.1, rsil_x + 9.98, rsil_y - 0.07)
 block.rect("Metal1", *plate)
-block.cuts("Via1", plate[0], plate[1], plate[2], plate[1] + 1.2)
-block.cuts("Via2", plate[0], plate[1], plate[2], plate[1] + 1.2)
-block.cuts("Via3", plate[0], plate[1], plate[2], plate[1] + 1.2)
+block.stack(VSS_VIAS, plate[0], plate[1], plate[2], plate[1] + 1.2)
 
 # dummies: everything on vss, down to the plate in metal2
-for x0 in (fingers[0], fingers[-1]):
-    block.rect("Metal1", x0 + 0.07, bottom, x0 + 0.86, top + 0.5)
-    block.cuts("Via1", x0 + 0.07, bottom, x0 + 0.86, bottom + 0.4)
-    block.rect("Metal2", x0 + 0.07, plate[1], x0 + 0.86, bottom + 0.4)
+for dummy in (fingers[0], fingers[-1]):
+    dummy.short(bottom, top + 0.5)
+    x1, x2 = dummy.strip(0)[0], dummy.strip(1)[1]
+    block.cuts("Via1", x1, bottom, x2, bottom + 0.4)
+    block.rect("Metal2", x1, plate[1], x2, bottom + 0.4)
 
 # vss on metal4 from the island to the tie along the bottom
 strap = (plate[0], VSS_BUS[0], plate[2], plate[1] + 1.2)
 block.rect("Metal4", *strap)
 ptap_left, ptap_right = SWITCH_X - 0.5, VB_RIGHT[1]
-block.place("ptap1", ptap_left, PTAP_Y, w=f"{ptap_right - ptap_left:.2f}u", l="0.8u")
-block.cuts("Via1", strap[0], PTAP_Y + 0.15, strap[2], PTAP_Y + 0.65)
-block.cuts("Via2", strap[0], PTAP_Y + 0.15, strap[2], PTAP_Y + 0.65)
-block.cuts("Via3", strap[0], PTAP_Y + 0.15, strap[2], PTAP_Y + 0.65)
+block.tie("ptap1", ptap_left, PTAP_Y, ptap_right - ptap_left, 0.8)
+block.stack(VSS_VIAS, strap[0], PTAP_Y + 0.15, strap[2], PTAP_Y + 0.65)
 
 # cd beside the array, its bottom plate on the vss bus and its top plate on vb
 block.place("cmim", CAP_X, CAP_Y, **CD)
 block.rect("Metal4", strap[0], VSS_BUS[0], CAP_X + 49.0, VSS_BUS[1])
 block.rect("Metal5", CAP_X + 1.0, VSS_BUS[0], CAP_X + 49.0, CAP_Y - 0.3)
 block.cuts("Via4", CAP_X + 1.0, VSS_BUS[0], CAP_X + 49.0, VSS_BUS[1])
-via_stack(["Via2", "Via3", "Via4"], *stack)
+block.stack(("Via2", "Via3", "Via4"), *stack, across=3)
 block.cuts("TopVia1", *stack, enclosure=(0.42, 0.42))
 block.rect("TopMetal1", stack[0], stack[1], CAP_X + 2.0, stack[3])
 
@@ -313,26 +295,24 @@ block.cuts("Via1", VB_RIGHT[0], RB_Y + 7.5, VB_RIGHT[1], RB_Y + 7.86, enclosure=
 
 # rb's bypass below rb, in a well of its own tied to vb, with vg1 on the shared middle diffusion
 x0, y0 = BYPASS_X, BYPASS_Y
-block.place("pmos", x0, y0, **BYPASS)
-strips = [x0 + 0.15 + 0.51 * index for index in range(3)]
-gates = [x0 + 0.405 + 0.51 * index for index in range(2)]
-top = y0 + 1.0
+bypass = block.mos("pmos", x0, y0, *BYPASS)
+top = bypass.top
 
 # outer diffusions and the well tie on a metal1 bar into the vb trunk
 block.place("ntap1", x0, y0 - 1.7, w="1u", l="1u")
-for x in strips[::2]:
-    block.rect("Metal1", x - 0.08, y0 - 0.5, x + 0.08, y0)
-block.rect("Metal1", VB_RIGHT[0], y0 - 0.5, strips[-1] + 0.08, y0 - 0.22)
+for index in (0, 2):
+    bypass.extend(index, y0 - 0.5)
+block.rect("Metal1", VB_RIGHT[0], y0 - 0.5, bypass.strip(2)[1], y0 - 0.22)
 block.rect("Metal1", x0 + 0.08, y0 - 1.08, x0 + 0.92, y0 - 0.22)
 block.cuts("Via1", VB_RIGHT[0], y0 - 0.5, VB_RIGHT[1], y0 - 0.22, enclosure=(0.05, 0.045))
-block.rect("NWell", x0 - 0.31, y0 - 1.94, strips[-1] + 0.46, top + 0.31)
+block.rect("NWell", x0 - 0.31, y0 - 1.94, bypass.right + 0.31, top + 0.31)
 
 # middle diffusion straight up to rb's lower head in metal1
-block.rect("Metal1", strips[1] - 0.08, top, strips[1] + 0.08, RB_Y - 0.15)
+bypass.extend(1, RB_Y - 0.15)
 
 # gates on a poly bar above the device, contacted left of the diffusions
-block.rect("GatPoly", x0 - 0.55, top + 0.16, gates[-1] + 0.15, top + 0.51)
-block.rect("Cont", x0 - 0.48, top + 0.28, x0 - 0.32, top + 0.44)
+block.rect("GatPoly", x0 - 0.55, top + 0.16, bypass.middle(1) + 0.15, top + 0.51)
+block.contact(x0 - 0.4, top + 0.36)
 block.rect("Metal1", x0 - 1.4, top + 0.23, x0 - 0.25, top + 0.49)
 
 # ports

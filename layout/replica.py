@@ -2,11 +2,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Block
+from common import Block, spaced
 
-M1 = {"w": "2u", "l": "0.25u", "ng": 1}
-M2 = {"w": "6.4u", "l": "0.13u", "ng": 1}
-SWITCH = {"w": "96u", "l": "0.13u", "ng": 12}
+M1 = (2.0, 0.25)
+M2 = (6.4, 0.13)
+SWITCH = (96.0, 0.13, 12)
 RSIL = {"w": "10u", "l": "0.5u"}
 
 # one row of separate devices, m1 (a) and m2 (b) as abbaabba between dummies
@@ -34,51 +34,33 @@ RSIL_Y = -1.66
 RSIL_BAR = (0.02, 9.98)
 TAP_Y = (-3.66, -2.86)
 SWITCH_X, SWITCH_Y = 2.0, 8.0
-SWITCH_PITCH = 0.51
 NTAP_X = SWITCH_X + 6.42 + 1.2
 
 block = Block("replica")
 
-left = []
-x = 0.0
-for kind in ROW:
-    left.append(x)
-    x += WIDTH[kind] + GAP
+# fingers and dummies
+left = spaced([WIDTH[kind] for kind in ROW], gap=GAP)
 row_right = left[-1] + WIDTH["dummy"]
+fingers = [block.mos("nmos", x, 0.0, *M2) if kind == "b" else block.mos("nmos", x, M1_BOTTOM, *M1)
+           for x, kind in zip(left, ROW)]
 
 
 def strip(index, side):
-    x0 = left[index]
-    if side == 0:
-        return x0 + 0.07, x0 + 0.23
-    width = WIDTH[ROW[index]]
-    return x0 + width - 0.23, x0 + width - 0.07
+    return fingers[index].strip(side)
 
 
 def gate(index):
-    return left[index] + WIDTH[ROW[index]] / 2
+    return fingers[index].middle(0)
 
-
-def gate_contact(xc, head, cut_bottom):
-    block.rect("GatPoly", xc - 0.15, head[0], xc + 0.15, head[1])
-    block.rect("Cont", xc - 0.08, cut_bottom, xc + 0.08, cut_bottom + 0.16)
-
-
-# fingers and dummies
-for index, kind in enumerate(ROW):
-    if kind == "b":
-        block.place("nmos", left[index], 0.0, **M2)
-    else:
-        block.place("nmos", left[index], M1_BOTTOM, **M1)
 
 # gates: m1 and dummies above the m1 band, m2 below the row
 for index, kind in enumerate(ROW):
     xc = gate(index)
     if kind == "b":
-        gate_contact(xc, (VG2_TRACK[0], -0.16), -0.45)
+        fingers[index].gate_head(0, VG2_TRACK[0], -0.16, -0.37)
         block.cuts("Via1", xc - 0.15, VG2_TRACK[0], xc + 0.15, VG2_TRACK[1], enclosure=(0.055, 0.055))
     else:
-        gate_contact(xc, (M1_TOP + 0.16, VG1_TRACK[1]), 4.47)
+        fingers[index].gate_head(0, M1_TOP + 0.16, VG1_TRACK[1], 4.55)
     if kind == "a":
         block.cuts("Via1", xc - 0.15, VG1_TRACK[0], xc + 0.15, VG1_TRACK[1], enclosure=(0.055, 0.055))
 block.rect("Metal2", gate(1) - 0.15, VG1_TRACK[0], gate(8) + 0.15, VG1_TRACK[1])
@@ -86,7 +68,7 @@ block.rect("Metal2", gate(2) - 0.15, VG2_TRACK[0], gate(7) + 0.15, VG2_TRACK[1])
 
 # dummies: gate, source and drain in one piece of vss metal down to the tap
 for index in (0, len(ROW) - 1):
-    block.rect("Metal1", left[index] + 0.07, TAP_Y[0] + 0.2, left[index] + 0.86, VG1_TRACK[1])
+    fingers[index].short(TAP_Y[0] + 0.2, VG1_TRACK[1])
 
 # junctions between neighbouring fingers
 dr_span = []
@@ -134,25 +116,17 @@ block.rect("Metal1", sr_junction[0], sr_bar[0], sr_junction[1], M1_TOP)
 block.rect("Metal1", strip(3, 1)[1] + WIDE_SPACE, sr_bar[0], strip(6, 0)[0] - WIDE_SPACE, below_band)
 
 # substrate tap along the bottom, the whole row within 20 um of it
-block.place("ptap1", 0.0, TAP_Y[0], w=f"{row_right:.3f}u", l=f"{TAP_Y[1] - TAP_Y[0]:.3f}u")
+block.tie("ptap1", 0.0, TAP_Y[0], row_right, TAP_Y[1] - TAP_Y[0])
 block.rect("Metal1", rsil_x + RSIL_BAR[0], TAP_Y[0] + 0.2, rsil_x + RSIL_BAR[1], vss_bar[1])
 
 # enable switch above the row, drain on irep and source on dc
-block.place("pmos", SWITCH_X, SWITCH_Y, **SWITCH)
-first_gate = SWITCH_X + 0.405
-last_gate = first_gate + 11 * SWITCH_PITCH
-block.rect("GatPoly", first_gate - 0.15, SWITCH_Y + 8.16, last_gate + 0.15, SWITCH_Y + 8.51)
-for finger in range(12):
-    xc = first_gate + finger * SWITCH_PITCH
-    block.rect("Cont", xc - 0.08, SWITCH_Y + 8.28, xc + 0.08, SWITCH_Y + 8.44)
-block.rect("Metal1", first_gate - 0.13, SWITCH_Y + 8.23, last_gate + 0.13, SWITCH_Y + 8.49)
+switch = block.mos("pmos", SWITCH_X, SWITCH_Y, *SWITCH)
+en_n = switch.gate_contacts()
 
 dc_bar = (SWITCH_Y + 0.6, SWITCH_Y + 3.4)
 irep_bar = (SWITCH_Y + 4.6, SWITCH_Y + 7.4)
-for number in range(13):
-    xc = SWITCH_X + 0.15 + number * SWITCH_PITCH
-    bar = dc_bar if number % 2 == 0 else irep_bar
-    block.cuts("Via1", xc - 0.13, bar[0], xc + 0.13, bar[1], enclosure=(0.035, 0.05))
+for index in range(13):
+    switch.tap(index, *(dc_bar if index % 2 == 0 else irep_bar))
 block.rect("Metal2", SWITCH_X, dc_bar[0], SWITCH_X + 6.42, dc_bar[1])
 block.rect("Metal2", SWITCH_X, irep_bar[0], SWITCH_X + 6.42, irep_bar[1])
 block.rect("Metal2", SWITCH_X + 1.0, DC_TRACK[0], SWITCH_X + 5.42, dc_bar[0] + 0.5)
@@ -165,7 +139,7 @@ block.rect("NWell", SWITCH_X - 0.5, SWITCH_Y - 0.5, NTAP_X + 1.5, SWITCH_Y + 9.0
 block.label("Metal2", "irep", SWITCH_X + 2.7, irep_bar[0] + 1.0, SWITCH_X + 3.7, irep_bar[1] - 1.0)
 block.label("Metal2", "vg1", gate(4), VG1_TRACK[0], gate(5), VG1_TRACK[1])
 block.label("Metal2", "vg2", gate(3), VG2_TRACK[0], gate(6), VG2_TRACK[1])
-block.label("Metal1", "en_n", first_gate + 2.5, SWITCH_Y + 8.23, first_gate + 3.5, SWITCH_Y + 8.49)
+block.label("Metal1", "en_n", switch.middle(0) + 2.5, en_n.bottom, switch.middle(0) + 3.5, en_n.top)
 block.label("Metal1", "vdd", NTAP_X + 0.08, SWITCH_Y + 3.5, NTAP_X + 0.92, SWITCH_Y + 4.5)
 block.label("Metal1", "vss", 5.0, TAP_Y[0] + 0.2, 7.0, TAP_Y[1] - 0.2)
 
