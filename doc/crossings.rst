@@ -188,9 +188,9 @@ crossing does not name are those of the nearest locked corner.
      - not run
    * - replica current against a sixteenth of M1's, same gate voltages
      - at most 1.5 %
-     - 1.14 %, met
-     - 0.74 %, met
-     - 1.02 %, met
+     - 1.20 %, met
+     - 0.81 %, met
+     - 1.08 %, met
      - not run
      - not run
      - not run
@@ -208,5 +208,5 @@ Every row is met at every crossing.
 The figures of ``dac_step``, ``replica_ratio`` come from the drawn block alone, from its capacitance-only extraction.
 The figures of ``k_min_cold``, ``mu_min_cold``, ``k_stress_cold``, ``cascode_loop_cold``, ``s21_2g44``, ``s21_5g2``, ``s11_2g44``, ``s11_5g2``, ``nf_2g44``, ``nf_5g2``, ``s21_band_5g``, ``s22_2g44``, ``s22_5g2``, ``drift_s21``, ``drift_current``, ``comparator_offset`` come from the schematic of the core, the coils and the VG2 divider (transistors, the kit's passive devices, estimated wire loads and the lumped coil model) with the drawn blocks from their configured extractions.
 
-Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit a80e5cd.
+Made by ``make crossings`` (``signoff run signoff/crossings.toml``, which ended SIGNOFF PASS) at commit 9e54b1a.
 This file is written by tools/crossings_table.py from that run's values and is not edited by hand.

@@ -94,7 +94,8 @@ over 40 mismatch samples (`make trim-range-40` at commit a80e5cd), at worst
 (10.19 dB at ss with bcs passives). Not reached either are 10 dB over the
 whole lower band (9.12 dB at ss_hot) and a lower band centred on 2.44 GHz
 with a spread of 4 dB over the corners (5.38 dB). The datasheet gives the reasons, and signoff/pending lists them.
-The same CI run took 23 minutes on 8 cores, inside CI's aim of 30.
+The same CI run took 23 minutes on 8 cores, inside CI's aim of 30, and
+the last one, of commit 9e54b1a, 25 minutes with the same figures.
 
 ## Fresh machine
 

@@ -285,7 +285,9 @@ wcs passives, and ff at 1.08 V and 85 C. Every row is met there. The least S21
 is 10.19 dB at 5.2 GHz (ss with bcs passives), the least over 5.15 to 5.35 GHz
 10.07 dB there, the greatest S11 -10.5 dB and the greatest NF 4.16 dB. The
 drift row's least S21 is 10.20 dB at ss with bcs passives. The replica's ratio
-stays within 1.14 percent and the comparator's trip point within 1.07 percent.
+stays within 1.20 percent (CI run of commit 9e54b1a, with the ratio bench's
+stand-in for M1's source at 0.055 ohm) and the comparator's trip point within
+1.07 percent.
 doc/crossings.rst holds the table, written by
 tools/crossings_table.py from the crossings run of the same CI run. The cold
 corners at 1.2 and 1.32 V run the stability rows alone.
@@ -390,7 +392,7 @@ ff_hot.
 | Block | Area (um2) | Wiring (fF) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | bias_dac | 8323 | 715 | largest step between adjacent codes (mean steps) | at most 1.5 | 1.007 | 1.015 | 1.005 |
-| replica | 262 | 36 | replica current against a sixteenth of M1's (%) | at most 1.5 | 0.68 | 0.70 | 0.71 |
+| replica | 262 | 36 | replica current against a sixteenth of M1's (%) | at most 1.5 | 0.75 | 0.77 | 0.78 |
 | comparator | 15199 | 526 | trip point against the iref pin's current (%) | within 2 | -0.01 | -1.60 | 1.10 |
 
 ![bias_dac](layout_bias_dac.png)
@@ -419,7 +421,13 @@ Every figure above, unless a table names another run, comes from one
 `bash .ci/run` on a clean clone of commit a80e5cd with the shared lock beside
 it and an empty HOME. It exited 0 after 1402 s (23 minutes) on the 8 cores of
 the development machine, and 533 tests passed. Each configuration ended
-SIGNOFF PASS, and lna met its 34 rows.
+SIGNOFF PASS, and lna met its 34 rows. A second CI run, of commit 9e54b1a,
+after the replica ratio bench's stand-in for M1's source followed Ls and the
+layout scripts' shared helpers moved into layout/common.py (the drawn blocks
+unchanged by a layer-by-layer XOR), exited 0 after 1485 s with every
+configuration SIGNOFF PASS, the same figures for every row of lna, and the
+replica's ratio at 0.75 to 0.78 percent (replica configuration) and 0.81 to
+1.20 percent (crossings), which the tables above give.
 
 | Configuration | Contents | Verdict |
 |---|---|---|
