@@ -11,8 +11,9 @@ return alike.
 
 With the package added and the core unchanged, the stability bench at
 ff_cold gave a least K of 0.70 at 10 GHz, code 63, and a least mu of 0.987
-(`signoff sim signoff/lna.toml stability --corner ff_cold`, schematic core,
-extracted bias_dac, replica and comparator, gate-loop wiring at 100 pH). The
+(`signoff sim signoff/lna.toml stability --corner ff_cold` on commit 5c6a201
+with the package added, schematic core, extracted bias_dac, replica and
+comparator, gate-loop wiring at 100 pH). The
 sparam bench at ss_hot gave 10.93 and 10.42 dB at the centres and 9.82 dB
 over 5.15 to 5.35 GHz, below the project's own 10 dB row.
 
