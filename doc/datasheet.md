@@ -255,13 +255,14 @@ across it, at the same operating point.
 
 | Band | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 2.44 GHz (dB) | 0.06 | 0.06 | 0.05 | 0.04 | 0.03 |
-| 5.2 GHz (dB) | 0.18 | 0.20 | 0.17 | 0.20 | 0.16 |
+| 2.44 GHz (dB) | 0.07 | 0.07 | 0.06 | 0.04 | 0.03 |
+| 5.2 GHz (dB) | 0.16 | 0.16 | 0.14 | 0.19 | 0.16 |
 
 L3 is 0.098 nH with 8.5 ohm of rppd in its branch. A series RC at M2's gate
 (31 ohm of rppd and 0.59 pF of cap_cmim) damps the ring of Cgs2 with the gate
 loop near 10 GHz that the exposed pad's shared 50 pH brings, and costs about
-0.1 dB at 5.2 GHz (design note "The exposed pad and the gate loop").
+0.1 dB at 5.2 GHz at ss_hot in hand-edited copies of the sparam deck (design
+note "The exposed pad and the gate loop").
 
 ## Drift after calibration
 
