@@ -37,7 +37,8 @@ pin is fed through 1 nH and 0.1 ohm, a bond wire and its pad. The core's
 ground vss and M1's source return vss_ls each go down to the exposed pad
 through several bonds, 0.1 nH for each group, and the two groups couple with
 k = 0.3. The pad reaches the board through 20 pH of vias. The ports are
-referred to the RF pads, with 80 fF of pad and ESD load on each.
+referred to the RF pads, with 80 fF of pad and ESD load on each, returned
+to the board ground.
 
 ```
  vdd_rf supply --0.1 ohm--1 nH--+ vdd_rf pin     vdd supply --0.1 ohm--1 nH--+ vdd pin

@@ -54,7 +54,8 @@ Seen from the two ground pins the package is a T network, 70 pH of each
 pin's own and 50 pH shared. M1's source returns on vss_ls, so that the bond
 of the output network, the decoupling and the logic stays out of the input
 loop, and that bond is part of the degeneration. The ports are referred to
-the RF pads, each with 80 fF of pad and ESD load.
+the RF pads, each with 80 fF of pad and ESD load that returns to the board
+ground.
 
 ```
  vdd_rf source --[0.1 ohm]--[1 nH]--o vdd_rf          vdd source --[0.1 ohm]--[1 nH]--o vdd
@@ -152,23 +153,25 @@ loads included) for system simulation.
 
 At power-up rst_n is held low while the supplies and the reference settle.
 cal_fsm then holds code = 100000, half = 0, cal_en = 1 and bypass = 1, so the
-replica and the comparator are on and RB is bypassed. rst_n is synchronised in
-two flops. For each of the six bits, from bit 5 down, the trial bit is set on
-one clock edge and VB and VG1 settle for four cycles (WAIT = 3 in the RTL).
-strobe is then high for one cycle, and on the next edge the FSM samples cmp
-and clears the bit if the replica current exceeded iref. A bit takes five
-cycles. The edge that sets bit 1's trial also lowers bypass, so bits 1 and 0
-settle through RB and the final code includes RB's DC drop. After bit 0 the
-FSM sets half = 1 and cal_en = 0, which adds the half-LSB cell and switches
-the replica and comparator off, and raises done. done rises on the 34th rising
-clock edge after rst_n rises (3.4 us at 10 MHz).
+replica and the comparator are on and RB is bypassed. M1's current at this
+reset code is still rising when rst_n is released, because R2 is still
+charging C3 and with it M2's gate. rst_n is synchronised in two flops. For
+each of the six bits, from bit 5 down, the trial bit is set on one clock edge
+and VB and VG1 settle for four cycles (WAIT = 3 in the RTL). strobe is then
+high for one cycle, and on the next edge the FSM samples cmp and clears the
+bit if the replica current exceeded iref. A bit takes five cycles. The edge
+that sets bit 1's trial also lowers bypass, so bits 1 and 0 settle through RB
+and the final code includes RB's DC drop. After bit 0 the FSM sets half = 1
+and cal_en = 0, which adds the half-LSB cell and switches the replica and
+comparator off, and raises done. done rises on the 34th rising clock edge
+after rst_n rises (3.4 us at 10 MHz).
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Clock cycles from reset release to a settled current | at most 40 | 34 | 34 | 34 | 34 | 34 |
 | Final code | 3 or more from either rail | 28 | 39 | 39 | 20 | 19 |
 | M1 current error after calibration (%) | at most 8 | 0.95 | 1.05 | 0.69 | 1.28 | 1.62 |
-| M1 current error at the reset code (%) | printed | 1.4 | 18.4 | 16.9 | 9.1 | 10.3 |
+| M1 current error at reset release, 0.6 us after the supply ramp, while M2's gate still settles (%) | printed | 1.4 | 18.4 | 16.9 | 9.1 | 10.3 |
 | Comparator trip point against the iref pin's current (%) | within 2 (own row) | -0.01 | -1.60 | -0.73 | 0.56 | 1.10 |
 | Least iref pin voltage over the whole run, ramp included (V) | at least -0.1 | 0 | 0 | 0 | 0 | 0 |
 | VG1's remaining settling error at the worst bit's decision (half LSBs) | at most 0.5 (own row) | 0.052 | 0.250 | 0.106 | 0.029 | 0.022 |
@@ -182,7 +185,7 @@ d_cosim, all settle in 34 cycles:
 |---|---|---|---|---|---|---|---|---|---|---|
 | Final code | 31 | 31 | 27 | 30 | 27 | 27 | 29 | 29 | 25 | 27 |
 | Error after calibration (%) | 1.93 | 1.86 | 0.26 | 0.95 | 2.49 | 1.33 | 3.66 | 0.18 | 1.11 | 0.06 |
-| Error at the reset code (%) | 2.91 | 3.11 | 1.30 | 3.22 | 0.77 | 0.26 | 0.22 | 3.22 | 0.88 | 1.67 |
+| Error at reset release, 0.6 us after the supply ramp, while M2's gate still settles (%) | 2.91 | 3.11 | 1.30 | 3.22 | 0.77 | 0.26 | 0.22 | 3.22 | 0.88 | 1.67 |
 | VG1 settling, worst bit (half LSBs) | 0.056 | 0.054 | 0.067 | 0.051 | 0.063 | 0.063 | 0.058 | 0.054 | 0.063 | 0.063 |
 
 The worst error after calibration is 3.66 percent against a limit of 8, and
@@ -223,7 +226,10 @@ resonance with the decoupling near 0.44 GHz lies inside the K band.
 
 A package stress follows the main sweep: 40 pH from the pad to the board and
 k = 0.5 between the bonds, with the gate-loop wiring back at its estimate, on
-every eighth code and code 63 with the half cell off and on.
+every eighth code and code 63 with the half cell off and on. With the pad
+loads returned to vss instead of the board ground, the package stress fails,
+because K falls below 1 near 1.5 GHz at code 63 with the half cell on at tt,
+ss_cold, ff_cold and ff_hot.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
