@@ -67,8 +67,8 @@ lw_snubber nsw vss 50p
 * c3 101 pF, 0.3 ohm at 5.2 GHz, an rf ground for the gate branch in both bands
 xc3 g2r g2w cap_cmim w=260u l=260u
 lw_gate g2w vss 50p
-* r2 isolates vg2's divider and charges c3 at power-up, so m2's gate, and with it m1's current
-* at the reset code, is still rising when the reset is released
+* r2 isolates vg2's divider; at 2 kohm rather than 5 it charges c3 faster at power-up, yet m2's
+* gate, and with it m1's current at the reset code, is still rising when the reset is released
 xr2 vg2 g2r vss rppd w=1u l=7.6u b=0 ; 2 kohm
 
 * output load, resonates with the drain at both bands with the notch branch

@@ -228,8 +228,12 @@ A package stress follows the main sweep: 40 pH from the pad to the board and
 k = 0.5 between the bonds, with the gate-loop wiring back at its estimate, on
 every eighth code and code 63 with the half cell off and on. With the pad
 loads returned to vss instead of the board ground, the package stress fails,
-because K falls below 1 near 1.5 GHz at code 63 with the half cell on at tt,
-ss_cold, ff_cold and ff_hot.
+because K falls below 1 near 1.4 to 1.6 GHz at code 63 with the half cell on.
+A copy of the stability bench edited for that case (`signoff sim
+signoff/lna.toml stability` at commit 227011f, transistors) gave a least K
+in the package stress of 0.94, 0.97, 0.86 and 0.97 at tt, ss_cold, ff_cold
+and ff_hot, while the main sweep stayed above 1 (1.09 at ff_cold). ss_hot
+was not run.
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|

@@ -7,11 +7,11 @@ of commit cfa984f. The calibrated current was unchanged (0.92 percent at tt).
 
 Cause: R2 charges C3 from VG2's divider, so M2's gate rises slowly after the
 supply ramp, and M1 has not reached its current at the reset code 0.6 us
-later, when the figure is read. With R2 at 5 kohm and the divider's 1.2 kohm
-the time constant is about 0.6 us. The earlier figures were partly the same
-settling, with 72 pF.
+later, when the figure is read. From the netlist values, R2 at 5 kohm and
+the divider's 1.2 kohm give C3 a time constant of about 0.6 us. The earlier
+figures were partly the same settling, with 72 pF.
 
-Change: R2 is 2 kohm, which takes the time constant to about 0.3 us. C3 is
+Change: R2 is 2 kohm, which takes that time constant to about 0.3 us. C3 is
 0.3 ohm at 5.2 GHz, so the gate loop does not see the change. The function
 bench at tt (`signoff sim signoff/lna.toml function --corner tt`, commit
 508749f with R2 changed) then gave 1.45 percent at reset release and 0.95
